@@ -72,28 +72,30 @@ T {0.75 pF, loop crossing near
 6 MHz, tau 25 ns} 540 450 0 0 0.2 0.2 {}
 
 T {Correction pair into the stage 1 loads} 800 180 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M9 l=2u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 2 0 {name=l35 lab=cp}
 C {lab_pin.sym} 880 400 0 0 {name=l36 lab=vc}
 C {lab_pin.sym} 920 430 2 0 {name=l37 lab=sc}
 C {lab_pin.sym} 920 400 2 0 {name=l38 lab=vssa}
-T {gm 0.7 mS at 30 uA,
-weak inversion for tail room} 840 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M10 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm 2.4 mS at 70 uA, weak inversion
+and L 2 um for a low VGS at -40 C,
+so the tail keeps its room} 840 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M10 l=2u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 2 0 {name=l39 lab=cn}
 C {lab_pin.sym} 1180 400 0 0 {name=l40 lab=vr}
 C {lab_pin.sym} 1220 430 2 0 {name=l41 lab=sc}
 C {lab_pin.sym} 1220 400 2 0 {name=l42 lab=vssa}
 T {matches M9, gate on the
 sampled reference} 1140 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M11 l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M11 l=1u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 2 0 {name=l43 lab=sc}
 C {lab_pin.sym} 1480 400 0 0 {name=l44 lab=ib}
 C {lab_pin.sym} 1520 430 2 0 {name=l45 lab=sw2}
 C {lab_pin.sym} 1520 400 2 0 {name=l46 lab=vssa}
-T {tail 60 uA, range
-+/-60 mV at the output} 1440 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 140 uA, range +/-150 mV
+at the output, so 60 mV uses
+less than half of it} 1440 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 2 0 {name=l47 lab=sw2}
 C {lab_pin.sym} 1780 400 0 0 {name=l48 lab=en}
 C {lab_pin.sym} 1820 430 2 0 {name=l49 lab=vssa}

@@ -20,12 +20,12 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 320 30 2 0 {name=l7 lab=s}
 C {lab_pin.sym} 320 0 2 0 {name=l8 lab=vssa}
 T {matches M1} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=4u l=5u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=4u l=6u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=vdda}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=outp}
-T {RL 340 Ohm for gain 3,
+T {RL 400 Ohm for gain 3.2,
 pole above 1.5 GHz} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=4u l=5u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=4u l=6u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l11 lab=vdda}
 C {lab_pin.sym} 900 30 0 0 {name=l12 lab=outn}
 T {matches R1} 840 50 0 0 0.2 0.2 {}

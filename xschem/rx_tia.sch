@@ -9,13 +9,14 @@ T {Half A takes the photodiode, half B its board dummy, so bounce arrives in com
 The feedback node fb is a port of its own: the macro joins it to the input, and the loop bench breaks it there.} -200 -340 0 0 0.3 0.3 {}
 
 T {Half A} -200 -220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=0.13u w=225u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=xa}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 2 0 {name=l3 lab=vssa}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vssa}
-T {input, gm 40 mS at 3.6 mA,
-short L for the least Cgs} -60 50 0 0 0.2 0.2 {}
+T {input, gm 45 mS at 3.5 mA, short L;
+its Cgs is small beside the 1.7 pF
+of the diode, so width buys GBW} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MA2 l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 2 0 {name=l5 lab=outp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vcas}
@@ -23,13 +24,13 @@ C {lab_pin.sym} 320 30 2 0 {name=l7 lab=xa}
 C {lab_pin.sym} 320 0 2 0 {name=l8 lab=vssa}
 T {cascode, same size as MA1,
 removes the Miller Cgd} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MA3 l=0.3u w=180u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MA3 l=0.45u w=180u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 2 0 {name=l9 lab=sa}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ib_tia}
 C {lab_pin.sym} 620 30 2 0 {name=l11 lab=outp}
 C {lab_pin.sym} 620 0 2 0 {name=l12 lab=vdda}
-T {load, 72 x the diode, L 0.3 um
-sets Ro for Q near 0.8} 540 50 0 0 0.2 0.2 {}
+T {load, 72 x the diode, L 0.45 um
+keeps Ro at 1.14 V and 125 C} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MA4 l=0.13u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 2 0 {name=l13 lab=vdda}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=en_n}
@@ -42,12 +43,6 @@ C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=fbp}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=outp}
 T {Rf 4.5 kOhm, w 2 um
 so halves match to 0.2%} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 0 0 0 {name=CFA model=cap_cmim w=4.47u l=4.47u m=1 spiceprefix=X}
-C {lab_pin.sym} 1350 -30 0 0 {name=l97 lab=fbp}
-C {lab_pin.sym} 1350 30 0 0 {name=l98 lab=outp}
-T {Cf 30 fF damps the loop, so
-overload recovery cannot ring
-back over the threshold} 1290 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MA5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 2 0 {name=l19 lab=fbp}
 C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=fbp}
@@ -72,7 +67,7 @@ T {pad and
 output wires} 2080 50 0 0 0.2 0.2 {}
 
 T {Half B, dummy input} -200 180 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB1 l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB1 l=0.13u w=225u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 2 0 {name=l31 lab=xb}
 C {lab_pin.sym} -20 400 0 0 {name=l32 lab=inn}
 C {lab_pin.sym} 20 430 2 0 {name=l33 lab=vssa}
@@ -84,7 +79,7 @@ C {lab_pin.sym} 280 400 0 0 {name=l36 lab=vcas}
 C {lab_pin.sym} 320 430 2 0 {name=l37 lab=xb}
 C {lab_pin.sym} 320 400 2 0 {name=l38 lab=vssa}
 T {matches MA2} 240 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MB3 l=0.3u w=180u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MB3 l=0.45u w=180u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 2 0 {name=l39 lab=sb}
 C {lab_pin.sym} 580 400 0 0 {name=l40 lab=ib_tia}
 C {lab_pin.sym} 620 430 2 0 {name=l41 lab=outn}
@@ -100,10 +95,6 @@ C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RFB w=2u l=34.4u model=rppd body=vssa 
 C {lab_pin.sym} 1200 370 0 0 {name=l47 lab=fbn}
 C {lab_pin.sym} 1200 430 0 0 {name=l48 lab=outn}
 T {matches RFA} 1140 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 400 0 0 {name=CFB model=cap_cmim w=4.47u l=4.47u m=1 spiceprefix=X}
-C {lab_pin.sym} 1350 370 0 0 {name=l99 lab=fbn}
-C {lab_pin.sym} 1350 430 0 0 {name=l100 lab=outn}
-T {matches CFA} 1290 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MB5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 2 0 {name=l49 lab=fbn}
 C {lab_pin.sym} 1480 400 0 0 {name=l50 lab=fbn}
@@ -124,7 +115,7 @@ C {lab_pin.sym} 2300 370 0 0 {name=l59 lab=inn}
 C {lab_pin.sym} 2300 430 0 0 {name=l60 lab=vssa}
 
 T {Load mirror, cascode bias, enable} -200 580 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M7 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M7 l=0.45u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 2 0 {name=l61 lab=pbs}
 C {lab_pin.sym} -20 800 0 0 {name=l62 lab=ib_tia}
 C {lab_pin.sym} 20 830 2 0 {name=l63 lab=ib_tia}
@@ -164,11 +155,11 @@ C {lab_pin.sym} 1520 830 2 0 {name=l83 lab=vcr}
 C {lab_pin.sym} 1520 800 2 0 {name=l84 lab=vssa}
 T {replica of MA2 at its
 current density} 1440 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=RCAS w=1u l=19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=RCAS w=1u l=13u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 770 0 0 {name=l85 lab=vcr}
 C {lab_pin.sym} 1800 830 0 0 {name=l86 lab=vssa}
-T {5 kOhm, 0.25 V of
-VDS for MA1} 1740 850 0 0 0.2 0.2 {}
+T {3.4 kOhm, low enough that MA2
+stays saturated at ff_hot} 1740 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=CCAS model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 770 0 0 {name=l87 lab=vcas}
 C {lab_pin.sym} 2100 830 0 0 {name=l88 lab=vssa}
