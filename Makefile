@@ -55,6 +55,25 @@ $(COSIM_LIB): build/cosim/rx_sequencer_cosim.v
 	cp build/cosim/rx_sequencer_cosim.so $@
 
 # ----------------------------------------------------------------------------
+# Layout of rx_core
+# ----------------------------------------------------------------------------
+
+CORE_GDS := build/gds/rx_core.gds
+
+.PHONY: layout
+
+layout: $(CORE_GDS)
+
+# Magic writes rppd without EXTBlock, so KLayout adds it afterwards
+$(CORE_GDS): layout/rx_core.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/rx_core.tcl < /dev/null > build/gds/rx_core.log 2>&1
+	test -f $@ || (tail -20 build/gds/rx_core.log; exit 1)
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
@@ -97,7 +116,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: netlists cosim rtl-check unit signoff
+test: netlists cosim rtl-check unit layout signoff
 
 clean:
 	rm -rf build

@@ -233,7 +233,9 @@ proc make_item {item} {
         m {
             lassign $mos($size) w l nf
             set gen [expr {[lindex $item 3] eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-            return [generate $name $gen w $w l $l nf $nf m 1 guard 0 botc 0 viagate 0]
+            set cover [expr {$nf > 1 ? 40 : 100}]
+            return [generate $name $gen w $w l $l nf $nf m 1 guard 0 botc 0 viagate 0 \
+                        viasrc $cover viadrn $cover]
         }
         r {
             lassign $res($size) w l
@@ -286,13 +288,15 @@ proc draw_mos {item x y bw bh cols dir} {
     via3 $cg $yg3
     pin $g $cg $yg3
 
-    # straps: source left and drain right, a single finger drain left
+    # Straps: source left and drain right, a single finger drain left. Wide
+    # devices keep Metal2 on the middle 40 % of each finger only, which
+    # halves the drain to source coupling of the strips.
     if {$nf == 1} {
         set left [list $d 0 $cy]
         set right [list $s 1 $cy]
     } else {
-        set left [list $s 1 [expr {$cy - $w/4.0}]]
-        set right [list $d 0 [expr {$cy + $w/4.0}]]
+        set left [list $s 1 [expr {$cy - 0.45}]]
+        set right [list $d 0 [expr {$cy + 0.45}]]
     }
     foreach {side col} [list $left $cl $right $cr] {
         lassign $side net first ys
