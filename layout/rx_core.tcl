@@ -173,8 +173,14 @@ set ports {inp inn fbp fbn vop von senp senn ib_tia ib_pa1 ib_pa2 ib_off
 # Drawing primitives
 # ----------------------------------------------------------------------------
 
+# vias are painted last, over their metal
+set vias {}
 proc rect {layer x1 y1 x2 y2} {
     if {$::dry} return
+    if {[string match via* $layer] && !$::final} {
+        lappend ::vias [list $layer $x1 $y1 $x2 $y2]
+        return
+    }
     box values [format %.3fum [expr {min($x1,$x2)}]] [format %.3fum [expr {min($y1,$y2)}]] \
                [format %.3fum [expr {max($x1,$x2)}]] [format %.3fum [expr {max($y1,$y2)}]]
     paint $layer
@@ -192,10 +198,15 @@ proc column {x row} {
     return [expr {ceil(($x - $offset)/$pitch - 1e-6)*$pitch + $offset}]
 }
 
+# vertical run of one wire width between two via centres
+proc run {layer x ya yb} {
+    rect $layer [expr {$x - 0.15}] [expr {min($ya, $yb) - 0.15}] [expr {$x + 0.15}] [expr {max($ya, $yb) + 0.15}]
+}
+
 # Metal3 pad at (x, y) up to Metal4
 proc via3 {x y} {
     square metal3 $x $y 0.15
-    square via3 $x $y 0.15
+    square via3 $x $y 0.1
 }
 
 set pins {}
@@ -281,10 +292,10 @@ proc draw_mos {item x y bw bh cols dir} {
     set yg3 [expr {$yg + $dir*1.0}]
     rect metal1 [expr {$cg - 0.15}] [expr {$yg - 0.105}] [expr {$pad2 + 0.115}] [expr {$yg + 0.105}]
     square metal1 $cg $yg 0.15
-    square via1 $cg $yg 0.15
-    rect metal2 [expr {$cg - 0.15}] [expr {$yg - 0.15}] [expr {$cg + 0.15}] [expr {$yg2 + 0.15}]
-    square via2 $cg $yg2 0.15
-    rect metal3 [expr {$cg - 0.15}] [expr {$yg2 - 0.15}] [expr {$cg + 0.15}] [expr {$yg3 + 0.15}]
+    square via1 $cg $yg 0.1
+    run metal2 $cg $yg $yg2
+    square via2 $cg $yg2 0.1
+    run metal3 $cg $yg2 $yg3
     via3 $cg $yg3
     pin $g $cg $yg3
 
@@ -307,7 +318,7 @@ proc draw_mos {item x y bw bh cols dir} {
             if {$w < 1} {
                 rect metal2 [expr {$xi - 0.1}] [expr {$cy - 0.4}] [expr {$xi + 0.1}] [expr {$cy + 0.4}]
             }
-            rect via2 [expr {$xi - 0.1}] [expr {$ys - 0.15}] [expr {$xi + 0.1}] [expr {$ys + 0.15}]
+            square via2 $xi $ys 0.1
         }
         set xa [expr {min($col, [lindex $xs 0] - 0.145)}]
         set xb [expr {max($col, [lindex $xs end] + 0.145)}]
@@ -334,7 +345,7 @@ proc draw_res {item x y bw bh cols dir} {
         set ends [list $r2 $ybot $cl $r1 $ytop $cr]
     }
     foreach {net ye col} $ends {
-        rect via2 [expr {$cx - 0.1}] [expr {$ye - 0.1}] [expr {$cx + 0.1}] [expr {$ye + 0.1}]
+        square via2 $cx $ye 0.1
         set xe [expr {$col < $cx ? $cx + 0.25 : $cx - 0.25}]
         rect metal3 $xe [expr {$ye - 0.15}] $col [expr {$ye + 0.15}]
         via3 $col $ye
@@ -352,7 +363,7 @@ proc draw_cap {item x y bw bh cols dir} {
     set e2 [expr {$edge + $dir*1.4}]
     rect metal5 [expr {$cl - 0.3}] $e1 [expr {$cl + 0.3}] $e2
     set yv [expr {$edge + $dir*1.0}]
-    square via4 $cl $yv 0.15
+    square via4 $cl $yv 0.1
     square metal4 $cl $yv 0.15
     pin $bottom $cl $yv
 
@@ -360,7 +371,7 @@ proc draw_cap {item x y bw bh cols dir} {
     rect metal5 [expr {$cr - 0.4}] [expr {$edge + $dir*0.8}] [expr {$cr + 0.4}] [expr {$edge + $dir*3.0}]
     rect via5 [expr {$cr - 0.31}] [expr {$edge + $dir*2.0}] [expr {$cr + 0.31}] [expr {$edge + $dir*2.62}]
     set yv [expr {$edge + $dir*1.15}]
-    square via4 $cr $yv 0.15
+    square via4 $cr $yv 0.1
     square metal4 $cr $yv 0.15
     pin $top $cr $yv
 }
@@ -449,10 +460,10 @@ proc draw_ring {ring gx0 gx1 yc depth dir row} {
     set y1 [expr {($yn + $yn2)/2.0}]
     set y2 [expr {$y1 + $dir*0.6}]
     set y3 [expr {$y2 + $dir*0.6}]
-    square via1 $c $y1 0.15
-    rect metal2 [expr {$c - 0.15}] [expr {$y1 - 0.15}] [expr {$c + 0.15}] [expr {$y2 + 0.15}]
-    square via2 $c $y2 0.15
-    rect metal3 [expr {$c - 0.15}] [expr {$y2 - 0.15}] [expr {$c + 0.15}] [expr {$y3 + 0.15}]
+    square via1 $c $y1 0.1
+    run metal2 $c $y1 $y2
+    square via2 $c $y2 0.1
+    run metal3 $c $y2 $y3
     via3 $c $y3
     pin $rail $c $y3
 }
@@ -513,6 +524,7 @@ proc draw_tracks {plan y0} {
 drc off
 snap internal
 set made 0
+set final 0
 load rx_core
 
 foreach row [list $bottom_row $top_row] {
@@ -534,6 +546,8 @@ draw_row $bottom_row bottom 0.0
 set yc [expr {0.6 + $ntracks*$track + 0.3}]
 draw_row $top_row top $yc
 draw_tracks $plan 0.6
+set final 1
+foreach via $vias {rect {*}$via}
 
 select top cell
 puts "rx_core: [llength $pins] terminals, $ntracks tracks, box [box values]"
