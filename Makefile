@@ -73,6 +73,10 @@ $(CORE_GDS): layout/rx_core.tcl layout/extblock.py
 	test -f $@ || (tail -20 build/gds/rx_core.log; exit 1)
 	klayout -b -r layout/extblock.py -rd gds=$@
 
+doc/rx_core_layout.png: $(CORE_GDS) layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ \
+	    -rd lyp=$(KIT)/libs.tech/klayout/tech/sg13g2.lyp
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------

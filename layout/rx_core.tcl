@@ -235,7 +235,7 @@ proc place {name x y} {
     move to [format %.3fum $x] [format %.3fum $y]
 }
 
-proc make_item {item} {
+proc make_item {item row} {
     global mos res cap
     set kind [lindex $item 0]
     set name [lindex $item 1]
@@ -245,8 +245,9 @@ proc make_item {item} {
             lassign $mos($size) w l nf
             set gen [expr {[lindex $item 3] eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
             set cover [expr {$nf > 1 ? 40 : 100}]
-            return [generate $name $gen w $w l $l nf $nf m 1 guard 0 botc 0 viagate 0 \
-                        viasrc $cover viadrn $cover]
+            set top [expr {$row eq "bottom"}]
+            return [generate $name $gen w $w l $l nf $nf m 1 guard 0 viagate 0 \
+                        topc $top botc [expr {!$top}] viasrc $cover viadrn $cover]
         }
         r {
             lassign $res($size) w l
@@ -278,7 +279,7 @@ proc draw_mos {item x y bw bh cols dir} {
     lassign $mos($size) w l nf
     lassign $cols cg cl cr
     set cx [expr {$x + $bw/2.0}]
-    set cy [expr {$y + $bh - $w/2.0 - 0.37}]
+    set cy [expr {$dir > 0 ? $y + $bh - $w/2.0 - 0.37 : $y + $w/2.0 + 0.37}]
     set p [expr {$l + 0.38}]
     set x0 [expr {$cx - $nf*$p/2.0}]
 
@@ -287,13 +288,13 @@ proc draw_mos {item x y bw bh cols dir} {
     # drain Metal2 of narrow or long devices.
     set pad1 [expr {$x0 + 0.5*$p - 0.1}]
     set pad2 [expr {$x0 + ($nf-0.5)*$p + 0.1}]
-    set yg [expr {$cy + $w/2.0 + 0.22}]
+    set yg [expr {$cy + $dir*($w/2.0 + 0.22)}]
     set yg2 [expr {$yg + $dir*0.5}]
     set yg3 [expr {$yg + $dir*1.0}]
-    rect metal1 [expr {$cg - 0.15}] [expr {$yg - 0.105}] [expr {$pad2 + 0.115}] [expr {$yg + 0.105}]
-    square metal1 $cg $yg 0.15
+    rect metal1 [expr {min($cg - 0.15, $pad1 - 0.115)}] [expr {$yg - 0.105}] \
+        [expr {max($cg + 0.15, $pad2 + 0.115)}] [expr {$yg + 0.105}]
     square via1 $cg $yg 0.1
-    run metal2 $cg $yg $yg2
+    rect metal2 [expr {$cg - 0.15}] [expr {$yg - $dir*0.1}] [expr {$cg + 0.15}] [expr {$yg2 + $dir*0.15}]
     square via2 $cg $yg2 0.1
     run metal3 $cg $yg2 $yg3
     via3 $cg $yg3
@@ -380,6 +381,38 @@ proc draw_cap {item x y bw bh cols dir} {
 # Rows
 # ----------------------------------------------------------------------------
 
+# columns over the strips of a MOS body starting at x
+proc strip_columns {item bx bw row} {
+    global mos pitch
+    lassign $mos([lindex $item 2]) w l nf
+    set p [expr {$l + 0.38}]
+    set x0 [expr {$bx + $bw/2.0 - $nf*$p/2.0}]
+    set cols {}
+    for {set c [column $x0 $row]} {$c <= $x0 + $nf*$p} {set c [expr {$c + $pitch}]} {
+        lappend cols $c
+    }
+    return $cols
+}
+
+# Returns the body's left edge, the gate, left and right columns, and the
+# next free x. A multi-finger device takes all three over its own strips. A
+# single finger has its straps at one height and full-length strip Metal2,
+# so its columns stand beside the body.
+proc mos_columns {item x bw row} {
+    global mos pitch margin item_gap
+    set nf [lindex $mos([lindex $item 2]) 2]
+    set inside [strip_columns $item $x $bw $row]
+    if {$nf > 1 && [llength $inside] >= 3} {
+        set cols [list [lindex $inside 1] [lindex $inside 0] [lindex $inside end]]
+        return [list $x $cols [expr {$x + $bw + $item_gap}]]
+    }
+    set cg [column [expr {$x + 0.3}] $row]
+    set cl [expr {$cg + $pitch}]
+    set bx [expr {$cl + $margin + 0.15}]
+    set cr [column [expr {$bx + $bw + $margin + 0.15}] $row]
+    return [list $bx [list $cg $cl $cr] [expr {$cr + 0.15 + $item_gap}]]
+}
+
 # Places one row against the channel edge yc and returns the extent of its
 # rings. Bodies hang away from the channel.
 proc draw_row {groups row yc} {
@@ -402,6 +435,9 @@ proc draw_row {groups row yc} {
                 set bx [expr {$c1 - 0.45}]
                 set x [expr {$bx + $bw + 2.0}]
                 set reach 3.2
+            } elseif {$kind eq "m"} {
+                lassign [mos_columns $item $x $bw $row] bx cols x
+                set reach 0.0
             } else {
                 set c [column [expr {$x + 0.3}] $row]
                 for {set i 0} {$i < $nleft} {incr i} {
@@ -527,10 +563,10 @@ set made 0
 set final 0
 load rx_core
 
-foreach row [list $bottom_row $top_row] {
-    foreach group $row {
+foreach {row groups} [list bottom $bottom_row top $top_row] {
+    foreach group $groups {
         foreach item [lindex $group 1] {
-            set size_of([lindex $item 1]) [make_item $item]
+            set size_of([lindex $item 1]) [make_item $item $row]
         }
     }
 }
