@@ -153,3 +153,37 @@ The walk row records its attempts here.
   a slow crossing against 0.53 ns on a fast one (comparator block bench).
   The comparator's first stage has a gain near 1.1, so the next lever is
   more first-stage gain.
+
+15. First layout of rx_core
+---------------------------
+
+The first cut of the layout script failed the kit's KLayout deck on four
+counts, each fixed in the script:
+
+- Tap rings painted as contact alone put Cont 0.06 um from the Activ edge
+  (Cnt.c). A ring is now diffusion 0.5 um wide with a contact strip inset
+  by 0.15 um.
+- The device generator leaves the gate contact pads of multi-finger
+  L 0.13 um devices 0.08 um apart on Metal1 (M1.b). A Metal1 bar now joins
+  them.
+- With gate vias, the generator's Metal2 gate pads sit 0.1 um from the
+  source and drain Metal2 of W 0.5 um and L 0.5 um devices (M2.b) and are
+  too small alone (M2.d). Devices are drawn without gate vias and the gate
+  climbs to Metal4 at its own column.
+- Metal3 straps ended flush with their Via2 (M3.c1). They now reach 0.05 um
+  past the last via.
+
+Magic's own deck then flagged every via drawn the size of its metal pad.
+Vias are now drawn at cut size inside 0.3 um pads. It still flags the five
+TopMetal1 straps that leave the MIM top plates (MIM.e), and it flags the
+kit's own two-unit cap_cmim array in the same way, while the KLayout deck
+passes both.
+
+The extracted first cut loaded the TIA outputs with 160 fF of wiring, 55 fF
+of it between the drain and source strips of the cascodes. Wide devices now
+keep strip Metal2 on the middle 40 % of each finger, and multi-finger
+devices take their terminal columns over their own strips, which shortens
+the channel tracks. The TIA outputs carry 121 fF (tp) and 116 fF (tn). With
+rx_core extracted, the chain bandwidth is 332 MHz at tt (first cut) and
+210 MHz at ss_hot, against 360 and 226 MHz from the schematic (chain_ac).
+The TIA phase margin is 88 degrees at tt (tia_loop, extracted).
