@@ -58,8 +58,7 @@ array set cap {
 # ----------------------------------------------------------------------------
 
 set pitch      1.4   ;# terminal column pitch in one row
-set track      0.7   ;# channel track pitch
-set wire       0.3   ;# Metal3 and Metal4 width
+set track      1.0   ;# channel track pitch
 set margin     0.6   ;# column to device body
 set item_gap   0.5
 set ring_gap   0.7   ;# device to tap ring
@@ -260,15 +259,6 @@ proc make_item {item row} {
     }
 }
 
-# columns an item needs left and right of its body
-proc item_columns {item} {
-    switch [lindex $item 0] {
-        m {return {2 1}}
-        r {return {1 1}}
-        c {return {0 0}}
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Item drawing: body at (x, y) lower left, dir +1 when the channel is above
 # ----------------------------------------------------------------------------
@@ -300,9 +290,9 @@ proc draw_mos {item x y bw bh cols dir} {
     via3 $cg $yg3
     pin $g $cg $yg3
 
-    # Straps: source left and drain right, a single finger drain left. Wide
-    # devices keep Metal2 on the middle 40 % of each finger only, which
-    # halves the drain to source coupling of the strips.
+    # Straps: source left and drain right, a single finger drain left.
+    # Multi-finger devices keep Metal2 on the middle 40 % of each finger only,
+    # which cuts the drain to source coupling of the strips.
     if {$nf == 1} {
         set left [list $d 0 $cy]
         set right [list $s 1 $cy]
@@ -413,8 +403,8 @@ proc mos_columns {item x bw row} {
     return [list $bx [list $cg $cl $cr] [expr {$cr + 0.15 + $item_gap}]]
 }
 
-# Places one row against the channel edge yc and returns the extent of its
-# rings. Bodies hang away from the channel.
+# Places one row against the channel edge yc and returns its length. Bodies
+# hang away from the channel.
 proc draw_row {groups row yc} {
     global pitch margin item_gap ring_gap ring_w group_gap row_gap size_of
     set dir [expr {$row eq "bottom" ? 1 : -1}]
@@ -426,7 +416,6 @@ proc draw_row {groups row yc} {
         set depth 0.0
         foreach item $items {
             lassign $size_of([lindex $item 1]) bw bh
-            lassign [item_columns $item] nleft nright
             set kind [lindex $item 0]
             set cols {}
             if {$kind eq "c"} {
@@ -439,18 +428,11 @@ proc draw_row {groups row yc} {
                 lassign [mos_columns $item $x $bw $row] bx cols x
                 set reach 0.0
             } else {
-                set c [column [expr {$x + 0.3}] $row]
-                for {set i 0} {$i < $nleft} {incr i} {
-                    lappend cols $c
-                    set c [expr {$c + $pitch}]
-                }
-                set bx [expr {[lindex $cols end] + $margin + 0.15}]
-                set c [column [expr {$bx + $bw + $margin + 0.15}] $row]
-                for {set i 0} {$i < $nright} {incr i} {
-                    lappend cols $c
-                    set c [expr {$c + $pitch}]
-                }
-                set x [expr {[lindex $cols end] + 0.15 + $item_gap}]
+                set cl [column [expr {$x + 0.3}] $row]
+                set bx [expr {$cl + $margin + 0.15}]
+                set cr [column [expr {$bx + $bw + $margin + 0.15}] $row]
+                set cols [list $cl $cr]
+                set x [expr {$cr + 0.15 + $item_gap}]
                 set reach 0.0
             }
             # body edge facing the channel
