@@ -180,10 +180,14 @@ kit's own two-unit cap_cmim array in the same way, while the KLayout deck
 passes both.
 
 The extracted first cut loaded the TIA outputs with 160 fF of wiring, 55 fF
-of it between the drain and source strips of the cascodes. Wide devices now
-keep strip Metal2 on the middle 40 % of each finger, and multi-finger
-devices take their terminal columns over their own strips, which shortens
-the channel tracks. The TIA outputs carry 121 fF (tp) and 116 fF (tn). With
-rx_core extracted, the chain bandwidth is 332 MHz at tt (first cut) and
-210 MHz at ss_hot, against 360 and 226 MHz from the schematic (chain_ac).
-The TIA phase margin is 88 degrees at tt (tia_loop, extracted).
+of it between the drain and source strips of the cascodes. Multi-finger
+devices now keep strip Metal2 on the middle 40 % of each finger and take
+their terminal columns over their own strips, which shortens the channel
+tracks, and the tracks are 1 um apart. The TIA outputs carry 112 fF each,
+of which 36 fF is the cascode's drain to source coupling. With rx_core
+extracted, the chain bandwidth is 334 MHz at tt and 214 MHz at ss_hot,
+against 360 and 226 MHz from the schematic (chain_ac). The TIA phase margin
+is 87 degrees on the A half and 90 on the B half at tt (tia_loop,
+extracted). The halves differ because the feedback node of the A half
+couples 9 fF to its output through the channel and that of the B half
+5.5 fF.
