@@ -175,9 +175,9 @@ counts, each fixed in the script:
 
 Magic's own deck then flagged every via drawn the size of its metal pad.
 Vias are now drawn at cut size inside 0.3 um pads. It still flags the five
-TopMetal1 straps that leave the MIM top plates (MIM.e), and it flags the
-kit's own two-unit cap_cmim array in the same way, while the KLayout deck
-passes both.
+TopMetal1 straps that leave the MIM top plates (MIM.e). It flags the
+kit's own two-unit cap_cmim array in the same way, and the kit's KLayout
+deck passes the layout.
 
 The extracted first cut loaded the TIA outputs with 160 fF of wiring, 55 fF
 of it between the drain and source strips of the cascodes. Multi-finger
@@ -188,6 +188,5 @@ of which 36 fF is the cascode's drain to source coupling. With rx_core
 extracted, the chain bandwidth is 334 MHz at tt and 214 MHz at ss_hot,
 against 360 and 226 MHz from the schematic (chain_ac). The TIA phase margin
 is 87 degrees on the A half and 90 on the B half at tt (tia_loop,
-extracted). The halves differ because the feedback node of the A half
-couples 9 fF to its output through the channel and that of the B half
-5.5 fF.
+extracted). The halves differ. The feedback node of the A half couples 9 fF
+to its output through the channel, that of the B half 5.5 fF.
