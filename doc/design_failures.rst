@@ -183,10 +183,24 @@ The extracted first cut loaded the TIA outputs with 160 fF of wiring, 55 fF
 of it between the drain and source strips of the cascodes. Multi-finger
 devices now keep strip Metal2 on the middle 40 % of each finger and take
 their terminal columns over their own strips, which shortens the channel
-tracks, and the tracks are 1 um apart. The TIA outputs carry 112 fF each,
-of which 36 fF is the cascode's drain to source coupling. With rx_core
-extracted, the chain bandwidth is 334 MHz at tt and 214 MHz at ss_hot,
-against 360 and 226 MHz from the schematic (chain_ac). The TIA phase margin
-is 87 degrees on the A half and 90 on the B half at tt (tia_loop,
-extracted). The halves differ. The feedback node of the A half couples 9 fF
-to its output through the channel, that of the B half 5.5 fF.
+tracks. The tracks are 1 um apart, and the TIA loop nets (tp, tn, fbp, fbn)
+have a free track on either side. Before that, the feedback node of the A
+half coupled 9 fF to its output and that of the B half 5.5 fF, against
+5.7 and 5.8 fF now. The TIA outputs carry 108 fF (tp) and 112 fF (tn), of which
+35 fF is the cascode's drain to source coupling.
+
+The following table gives the chain with rx_core extracted against the
+schematic, which carries the wire load estimates (chain_ac).
+
+======== =============== ===============
+Corner   Extracted (MHz) Schematic (MHz)
+======== =============== ===============
+tt       338             360
+ss_hot   218             226
+ss_cold  305             325
+ff_cold  398             426
+ff_hot   302             318
+======== =============== ===============
+
+The TIA phase margin is 87 degrees on the A half and 90 on the B half at tt
+with rx_core extracted (tia_loop). The schematic gives the same split.

@@ -490,8 +490,12 @@ proc draw_ring {ring gx0 gx1 yc depth dir row} {
 # Channel: one Metal3 track a net, nets with disjoint spans share a track
 # ----------------------------------------------------------------------------
 
+# the TIA loop nets run with a free track on either side, against coupling
+# from the feedback node and the bias lines into the outputs
+set shielded {tp tn fbp fbn}
+
 proc plan_tracks {} {
-    global pins
+    global pins shielded
     foreach p $pins {
         lassign $p net x
         if {![info exists lo($net)] || $x < $lo($net)} {set lo($net) $x}
@@ -505,9 +509,18 @@ proc plan_tracks {} {
     set plan {}
     foreach span [lsort -real -index 1 $spans] {
         lassign $span net a b
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] > $a - 1.0} {incr t}
-        if {$t == [llength $ends]} {lappend ends $b} else {lset ends $t $b}
+        set side [expr {$net in $shielded}]
+        for {set t $side} {1} {incr t} {
+            set free 1
+            for {set k [expr {$t - $side}]} {$k <= $t + $side} {incr k} {
+                if {$k < [llength $ends] && [lindex $ends $k] > $a - 1.0} {set free 0}
+            }
+            if {$free} break
+        }
+        for {set k [expr {$t - $side}]} {$k <= $t + $side} {incr k} {
+            while {[llength $ends] <= $k} {lappend ends -1e9}
+            lset ends $k $b
+        }
         lappend plan $net [list $t $a $b]
     }
     return [list [llength $ends] $plan]
