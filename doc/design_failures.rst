@@ -185,8 +185,8 @@ devices now keep strip Metal2 on the middle 40 % of each finger and take
 their terminal columns over their own strips, which shortens the channel
 tracks. The tracks are 1 um apart, and the TIA loop nets (tp, tn, fbp, fbn)
 have a free track on either side. Before that, the feedback node of the A
-half coupled 9 fF to its output and that of the B half 5.5 fF, against
-5.7 and 5.8 fF now. The TIA outputs carry 108 fF (tp) and 112 fF (tn), of which
+half coupled 9 fF to its output and that of the B half 5.5 fF, against 5.7
+and 5.8 fF now. The TIA outputs carry 113 fF (tp) and 116 fF (tn), of which
 35 fF is the cascode's drain to source coupling.
 
 The following table gives the chain with rx_core extracted against the
@@ -195,12 +195,13 @@ schematic, which carries the wire load estimates (chain_ac).
 ======== =============== ===============
 Corner   Extracted (MHz) Schematic (MHz)
 ======== =============== ===============
-tt       338             360
+tt       339             360
 ss_hot   218             226
-ss_cold  305             325
-ff_cold  398             426
-ff_hot   302             318
+ss_cold  306             325
+ff_cold  399             426
+ff_hot   303             318
 ======== =============== ===============
 
-The TIA phase margin is 87 degrees on the A half and 90 on the B half at tt
-with rx_core extracted (tia_loop). The schematic gives the same split.
+The TIA phase margin at tt is 86.5 degrees on the A half and 90.0 on the B
+half with rx_core extracted, against 87.3 and 90.8 from the schematic
+(tia_loop).

@@ -115,6 +115,7 @@ set bottom_row [list \
             [list m tia_m12 tia_casd n tia_vcas tia_vcas tia_vcr] \
             [list r tia_rcas tia_rcas tia_vcr vssa] \
             [list m tia_m14 inv_n n tia_en_n amp_en vssa]]]] \
+    [list none [list [list c tia_ccas tia_ccas tia_vcas vssa]]] \
     [list p [postamp 1 tn tp o1p o1n ib_pa1]] \
     [list n [list [list m pa1_m8 inv_p p pa1_en_n amp_en vdda]]] \
     [list p [list \
@@ -133,7 +134,10 @@ set bottom_row [list \
         [list m off_m18 inv_n n off_en_n amp_en vssa] \
         [list m off_m20 inv_n n off_acq_n acquire vssa] \
         [list m off_m21 off_tg n off_d1 acquire off_vr] \
-        [list m off_m23 off_tg n off_vc off_en_n off_vr]]]]
+        [list m off_m23 off_tg n off_vc off_en_n off_vr]]] \
+    [list none [list \
+        [list c off_ch off_hold off_vc vssa] \
+        [list c off_cr off_hold off_vr vssa]]]]
 
 set top_row [list \
     [list n [list \
@@ -149,8 +153,7 @@ set top_row [list \
         [list m tia_m13 inv_p p tia_en_n amp_en vdda]]] \
     [list none [list \
         [list c tia_cfa tia_cf fbp tp] \
-        [list c tia_cfb tia_cf fbn tn] \
-        [list c tia_ccas tia_ccas tia_vcas vssa]]] \
+        [list c tia_cfb tia_cf fbn tn]]] \
     [list p [postamp 2 o1p o1n vop von ib_pa2]] \
     [list n [list \
         [list m pa2_m8 inv_p p pa2_en_n amp_en vdda] \
@@ -160,10 +163,7 @@ set top_row [list \
         [list m off_m17 inv_p p off_en_n amp_en vdda] \
         [list m off_m19 inv_p p off_acq_n acquire vdda] \
         [list m off_m22 off_tg p off_vr off_acq_n off_d1] \
-        [list m off_m24 off_tg p off_vr amp_en off_vc]]] \
-    [list none [list \
-        [list c off_ch off_hold off_vc vssa] \
-        [list c off_cr off_hold off_vr vssa]]]]
+        [list m off_m24 off_tg p off_vr amp_en off_vc]]]]
 
 set ports {inp inn fbp fbn vop von senp senn ib_tia ib_pa1 ib_pa2 ib_off
            amp_en acquire vdda vssa}
