@@ -117,4 +117,6 @@ xcmpl vop von thlp thln compl ib_cmpl vddd vdda vssa vddd vssd rx_comparator
 xcmpu vop von thup thun compu ib_cmpu vddd vdda vssa vddd vssd rx_comparator
 cout_l compl 0 20f
 cout_u compu 0 20f
+xwire_p vop vssa cparasitic C=50f
+xwire_n von vssa cparasitic C=50f
 .ends board_chain

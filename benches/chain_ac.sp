@@ -5,6 +5,11 @@
 
 .include $ROOT/benches/board.inc
 
+* Under the drawn core's own configuration these cells come from here.
+.include $ROOT/build/netlist/rx_bias.spice
+.include $ROOT/build/netlist/rx_dac.spice
+.include $ROOT/build/netlist/rx_comparator.spice
+
 * The loop settles the operating point, then the 1 GH and 1 F pair opens it
 * above a few microhertz, which is the held state seen by a pulse.
 xchain apd inp inp inn inn vop von senp senn acq board_chain

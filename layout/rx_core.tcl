@@ -8,14 +8,15 @@
 
 # MOS: width of one finger, length, fingers per instance (um)
 array set mos {
-    tia_in     {5     0.13  15}
+    tia_in     {5     0.13  23}
     tia_cas    {5     0.13  15}
-    tia_load   {5     0.3   36}
+    tia_load   {5     0.45  36}
     tia_sw     {5     0.13  48}
     tia_clamp  {4     0.5   8}
     tia_pull   {2     0.13  1}
     tia_dummy  {5     0.13  1}
-    tia_mir    {2.5   0.3   1}
+    tia_mir    {2.5   0.45  1}
+    tia_cmir   {2.5   0.3   1}
     tia_mirsw  {3.33  0.13  1}
     tia_off    {1     0.13  1}
     tia_casd   {2.1   0.13  1}
@@ -32,9 +33,9 @@ array set mos {
     off_load   {4     2     8}
     off_tail   {4     1     1}
     off_sw     {1     0.13  1}
-    off_gm     {4     1     2}
-    off_gmtail {4     1     3}
-    off_gmsw   {2     0.13  1}
+    off_gm     {4     2     12}
+    off_gmtail {4     1     7}
+    off_gmsw   {4     0.13  1}
     off_mir    {4     1     1}
     off_tg     {0.5   0.13  1}
 }
@@ -42,13 +43,12 @@ array set mos {
 # rppd: width, length of one segment (Rf is drawn as two series halves)
 array set res {
     tia_rf     {2     17.2}
-    tia_rcas   {1     19}
-    pa_load    {4     5}
+    tia_rcas   {1     13}
+    pa_load    {4     6}
 }
 
 # cap_cmim: side
 array set cap {
-    tia_cf     4.47
     tia_ccas   18
     off_hold   22.4
 }
@@ -148,12 +148,9 @@ set top_row [list \
         [list m tia_m7 tia_mir p ib_tia ib_tia tia_pbs] \
         [list m tia_m8 tia_mirsw p tia_pbs tia_en_n vdda] \
         [list m tia_m9 tia_off p ib_tia amp_en vdda] \
-        [list m tia_m10 tia_mir p tia_vcas ib_tia tia_vcs] \
+        [list m tia_m10 tia_cmir p tia_vcas ib_tia tia_vcs] \
         [list m tia_m11 tia_mirsw p tia_vcs tia_en_n vdda] \
         [list m tia_m13 inv_p p tia_en_n amp_en vdda]]] \
-    [list none [list \
-        [list c tia_cfa tia_cf fbp tp] \
-        [list c tia_cfb tia_cf fbn tn]]] \
     [list p [postamp 2 o1p o1n vop von ib_pa2]] \
     [list n [list \
         [list m pa2_m8 inv_p p pa2_en_n amp_en vdda] \

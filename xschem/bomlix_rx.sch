@@ -235,7 +235,13 @@ C {lab_pin.sym} 3650 2430 0 0 {name=l155 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 3800 2400 0 0 {name=CW15 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 3800 2370 0 0 {name=l156 lab=thun}
 C {lab_pin.sym} 3800 2430 0 0 {name=l157 lab=vssa}
-T {bias lines, comparator outputs, threshold lines} 1640 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3950 2400 0 0 {name=CW16 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 3950 2370 0 0 {name=l158 lab=vop}
+C {lab_pin.sym} 3950 2430 0 0 {name=l159 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 4100 2400 0 0 {name=CW17 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 4100 2370 0 0 {name=l160 lab=von}
+C {lab_pin.sym} 4100 2430 0 0 {name=l161 lab=vssa}
+T {bias lines, comparator outputs, threshold lines, chain output} 1640 2450 0 0 0.2 0.2 {}
 
 C {iopin.sym} -900 -200 0 0 {name=p1 lab=inp}
 C {iopin.sym} -900 -180 0 0 {name=p2 lab=inn}

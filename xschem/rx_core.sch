@@ -48,14 +48,6 @@ C {lab_pin.sym} 320 460 0 0 {name=l31 lab=amp_en}
 C {lab_pin.sym} 400 280 0 0 {name=l32 lab=vdda}
 C {lab_pin.sym} 400 520 0 0 {name=l33 lab=vssa}
 T {pulls current from o1p while vop is above von} 260 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l34 lab=vop}
-C {lab_pin.sym} 1100 30 0 0 {name=l35 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l36 lab=von}
-C {lab_pin.sym} 1300 30 0 0 {name=l37 lab=vssa}
-T {chain output wires
-to both comparators} 1080 50 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=inn}
 C {iopin.sym} -300 -340 0 0 {name=p13 lab=fbp}

@@ -29,13 +29,6 @@ C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=4u l=6u model=rppd body=vssa spicepr
 C {lab_pin.sym} 900 -30 0 0 {name=l11 lab=vdda}
 C {lab_pin.sym} 900 30 0 0 {name=l12 lab=outn}
 T {matches R1} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l13 lab=outp}
-C {lab_pin.sym} 1200 30 0 0 {name=l14 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l15 lab=outn}
-C {lab_pin.sym} 1400 30 0 0 {name=l16 lab=vssa}
-T {output wires} 1180 50 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.5u w=190u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 2 0 {name=l17 lab=s}

@@ -9,7 +9,7 @@ T {Half A takes the photodiode, half B its board dummy, so bounce arrives in com
 The feedback node fb is a port of its own: the macro joins it to the input, and the loop bench breaks it there.} -200 -340 0 0 0.3 0.3 {}
 
 T {Half A} -200 -220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=0.13u w=225u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=0.13u w=230u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=xa}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 2 0 {name=l3 lab=vssa}
@@ -57,17 +57,9 @@ C {lab_pin.sym} 1820 30 2 0 {name=l25 lab=vssa}
 C {lab_pin.sym} 1820 0 2 0 {name=l26 lab=vssa}
 T {output pull-down
 in power-down} 1740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CWA1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l27 lab=outp}
-C {lab_pin.sym} 2100 30 0 0 {name=l28 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=CWA2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2300 -30 0 0 {name=l29 lab=inp}
-C {lab_pin.sym} 2300 30 0 0 {name=l30 lab=vssa}
-T {pad and
-output wires} 2080 50 0 0 0.2 0.2 {}
 
 T {Half B, dummy input} -200 180 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB1 l=0.13u w=225u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB1 l=0.13u w=230u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 2 0 {name=l31 lab=xb}
 C {lab_pin.sym} -20 400 0 0 {name=l32 lab=inn}
 C {lab_pin.sym} 20 430 2 0 {name=l33 lab=vssa}
@@ -107,12 +99,6 @@ C {lab_pin.sym} 1780 400 0 0 {name=l54 lab=en_n}
 C {lab_pin.sym} 1820 430 2 0 {name=l55 lab=vssa}
 C {lab_pin.sym} 1820 400 2 0 {name=l56 lab=vssa}
 T {matches MA6} 1740 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 400 0 0 {name=CWB1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 370 0 0 {name=l57 lab=outn}
-C {lab_pin.sym} 2100 430 0 0 {name=l58 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2300 400 0 0 {name=CWB2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2300 370 0 0 {name=l59 lab=inn}
-C {lab_pin.sym} 2300 430 0 0 {name=l60 lab=vssa}
 
 T {Load mirror, cascode bias, enable} -200 580 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M7 l=0.45u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
