@@ -19,6 +19,7 @@ save v(stop1) v(stop2) v(stop3) v(ready)
 tran 0.1n 480n
 wrdata function.txt v(stop1) v(stop2) v(stop3) v(ready)
 echo "pulse_s = 400e-9" > function_values.txt
+echo "release_s = 50e-9" >> function_values.txt
 .endc
 
 .end

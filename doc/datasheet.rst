@@ -115,7 +115,9 @@ The table below lists each row of the specification with its limit, its
 worst figure over the corners and where it occurs. All figures come from the
 schematic; rx_core is not drawn yet. The run is named in the README.
 
-RESULTS
+.. results begin
+
+.. results end
 
 5. Compensation tables
 ----------------------

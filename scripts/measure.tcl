@@ -448,3 +448,33 @@ proc measure::stops_in_order {stop1 stop2 stop3 from} {
     }
     return [expr {$s1 < $s3 && $s3 < $s2}]
 }
+
+# Time-weighted rms about the mean inside [from, to]
+proc measure::rms {xs ys from to} {
+    set mean [average $xs $ys $from $to]
+    set squares {}
+    foreach y $ys {
+        lappend squares [expr {($y - $mean) ** 2}]
+    }
+    return [expr {sqrt([integrate $xs $squares $from $to] / ($to - $from))}]
+}
+
+# Pulses, one slot each from its start, that do not give exactly one rising
+# stop1, one rising stop2 and no rising stop3
+proc measure::single_stop_misses {stop1 stop2 stop3 starts spacing} {
+    if {[llength $starts] == 0} {
+        error "measure: no pulse slots"
+    }
+    set misses 0
+    foreach start $starts {
+        set end [expr {$start + $spacing}]
+        set counts {}
+        foreach edges [list $stop1 $stop2 $stop3] {
+            lappend counts [llength [edge_times $edges rise $start $end]]
+        }
+        if {$counts ne {1 1 0}} {
+            incr misses
+        }
+    }
+    return $misses
+}

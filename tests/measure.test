@@ -203,6 +203,8 @@ test probe-1 {the double-injection probe finds 45 degrees on a known loop} -body
         [measure::column $i real(ix)] [measure::column $i imag(ix)]]
     lassign [measure::phase_margin [measure::column $v frequency] $gains] margin crossing
     list [near $margin 45 0.5] [near $crossing 1e6 2e4]
+} -cleanup {
+    file delete -force $folder
 } -result {1 1}
 
 test rppd-noise-1 {the kit's rppd gives 4kTR of thermal noise in .noise} -body {
@@ -216,6 +218,8 @@ test rppd-noise-1 {the kit's rppd gives 4kTR of thermal noise in .noise} -body {
         error "no ratio in the ngspice output"
     }
     near $ratio 1.0 0.01
+} -cleanup {
+    file delete -force $folder
 } -result 1
 
 test probe-2 {a loop gain of exactly minus one is refused} -body {
@@ -251,5 +255,54 @@ test order-1 {one edge each in order stop1, stop3, stop2} -body {
         [measure::stops_in_order [concat $s1 {{6.0 rise}}] $s2 $s3 0.9] \
         [measure::stops_in_order $s1 $s2 {} 0.9]
 } -result {1 0 0 0}
+
+# ----------------------------------------------------------------------------
+# Noise and single stops
+# ----------------------------------------------------------------------------
+
+test rms-1 {a sine of 2 V on an offset gives 2 / sqrt 2} -body {
+    set xs {}
+    set ys {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set x [expr {$i * 1e-9 / 1000.0}]
+        lappend xs $x
+        lappend ys [expr {0.7 + 2.0 * sin(2 * 3.141592653589793 * 4e9 * $x)}]
+    }
+    near [measure::rms $xs $ys 0 1e-9] [expr {2.0 / sqrt(2)}] 1e-3
+} -result 1
+
+test rms-2 {an empty interval fails} -body {
+    measure::rms {0 1 2} {0 1 0} 1 1
+} -returnCodes error -match glob -result {*empty*}
+
+proc pulse_edges {rises falls} {
+    set edges {}
+    foreach at $rises {
+        lappend edges [list $at rise]
+    }
+    foreach at $falls {
+        lappend edges [list $at fall]
+    }
+    return [lsort -real -index 0 $edges]
+}
+
+test single-1 {a clean pulse, an extra stop1 and a stop3 give two misses} -body {
+    set stop1 [pulse_edges {1.2e-9 11.2e-9 12.5e-9} {2e-9 11.8e-9 13e-9}]
+    set stop2 [pulse_edges {5e-9 15e-9 25e-9} {1.2e-9 11.2e-9 21.2e-9}]
+    set stop3 [pulse_edges {22e-9} {23e-9}]
+    set stop1 [concat $stop1 [pulse_edges {21.2e-9} {24e-9}]]
+    measure::single_stop_misses $stop1 $stop2 [lsort -real -index 0 $stop3] {0 10e-9 20e-9} 10e-9
+} -result 2
+
+test single-2 {a missing stop2 is a miss, and order of slots does not matter} -body {
+    set stop1 [pulse_edges {1e-9 11e-9} {2e-9 12e-9}]
+    set stop2 [pulse_edges {5e-9} {1e-9 11e-9}]
+    list [measure::single_stop_misses $stop1 $stop2 {} {0 10e-9} 10e-9] \
+         [measure::single_stop_misses $stop1 $stop2 {} {10e-9 0} 10e-9]
+} -result {1 1}
+
+test single-3 {no slots fails} -body {
+    measure::single_stop_misses {} {} {} {} 10e-9
+} -returnCodes error -match glob -result {*no pulse slots*}
 
 cleanupTests

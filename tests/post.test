@@ -67,13 +67,13 @@ proc function_case {order} {
 
 test function-1 {stops in the order stop1, stop3, stop2 pass} -body {
     set output [run_post function.tcl [dict create function.txt [function_case {201e-9 206.5e-9 202e-9}] \
-        function_values.txt "pulse_s = 200e-9\n"]]
-    list [figure $output stops_ok] [figure $output ready_ns] [figure $output stop1_delay_ns]
-} -result {1 100.01 1.010}
+        function_values.txt "pulse_s = 200e-9\nrelease_s = 30e-9\n"]]
+    list [figure $output stops_ok] [figure $output wake_ns] [figure $output stop1_delay_ns]
+} -result {1 70.01 1.010}
 
 test function-2 {stop2 before stop3 fails} -body {
     set output [run_post function.tcl [dict create function.txt [function_case {201e-9 202e-9 204e-9}] \
-        function_values.txt "pulse_s = 200e-9\n"]]
+        function_values.txt "pulse_s = 200e-9\nrelease_s = 30e-9\n"]]
     figure $output stops_ok
 } -result 0
 

@@ -24,7 +24,8 @@ set order_ok [measure::stops_in_order $edges(stop1) $edges(stop2) $edges(stop3) 
 
 puts "stops_ok = [expr {$ready_ok && $order_ok}]"
 if {[llength $ready_rise] == 1} {
-    puts [format "ready_ns = %.2f" [expr {[lindex $ready_rise 0] * 1e9}]]
+    set release [measure::value $values release_s]
+    puts [format "wake_ns = %.2f" [expr {([lindex $ready_rise 0] - $release) * 1e9}]]
 }
 set stop1 [measure::edge_times $edges(stop1) rise $pulse]
 if {[llength $stop1] >= 1} {

@@ -31,7 +31,8 @@ The table below is the one that `signoff run` writes to spec/table.md. Every
 figure comes from the schematic, simulated in ngspice at the corner named;
 rx_core is not drawn yet, so no figure comes from an extracted layout.
 
-RESULTS
+<!-- results begin -->
+<!-- results end -->
 
 ## Use
 
