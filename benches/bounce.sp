@@ -16,7 +16,7 @@ iapd 0 apd dc 0
 set wr_singlescale
 set wr_vecnames
 save v(stop1) v(stop2) v(stop3) v(ready) v(xbench.xdut.vop) v(xbench.xdut.von)
-tran 0.2n 1.26u
+tran 0.2n 1.32u
 wrdata bounce.txt v(stop1) v(stop2) v(stop3) v(ready) v(xbench.xdut.vop) v(xbench.xdut.von)
 echo "window_s = 1e-6" > bounce_values.txt
 .endc

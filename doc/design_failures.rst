@@ -205,3 +205,53 @@ ff_hot   303             318
 The TIA phase margin at tt is 86.5 degrees on the A half and 90.0 on the B
 half with rx_core extracted, against 87.3 and 90.8 from the schematic
 (tia_loop).
+
+16. Chain bandwidth at ss_hot
+-----------------------------
+
+With 30 fF across each Rf the chain had 226 MHz at ss_hot against 360 MHz
+at tt (chain_ac, schematic). Without the capacitor it had 287 MHz and no
+peaking at ss_hot, but 1.4 dB at ff_cold. Operating points of the TIA
+showed why the hot corners are slow. At ss_hot the load MA3 (L 0.3 um) has
+0.46 V across it and an output resistance of 720 Ohm, so the open-loop gain
+falls to about 19 and the loop is overdamped. At ff_hot the TIA draws
+5.5 mA a half from the constant-gm core, and its cascode bias pushed MA2
+into triode (0.16 V across it).
+
+The fix raises the gain-bandwidth where it is cheapest. The input pair goes
+from W 150 um to 230 um, which raises its gm at the same current by about a
+fifth and adds only about 30 fF to the 1.7 pF at the input. The loads go to L 0.45 um for
+output resistance at 1.14 V, the cascode bias resistor drops from 19 to
+13 um so that MA2 stays saturated at ff_hot, the feedback capacitors are
+removed, and each post-amplifier load grows from 5 to 6 um to keep 1.8 dB
+of transimpedance margin at ff_hot. With rx_core extracted the chain now
+has the following figures (chain_ac, chain_noise).
+
+======== ========== =========== =========== ==============
+Corner   Zt (dBOhm) Bandwidth   Peaking     Noise
+======== ========== =========== =========== ==============
+tt       94.44      411 MHz     0.79 dB
+ss_hot   93.27      300 MHz     0.01 dB     103.8 nA
+ss_cold  94.64      379 MHz     1.44 dB
+ff_cold  94.87      469 MHz     1.45 dB
+ff_hot   91.84      343 MHz     0 dB
+======== ========== =========== =========== ==============
+
+Walk and noise pull against each other here. The input noise at ss_hot
+rose from 98 to 104 nA with the bandwidth (chain_noise), well inside the
+150 nA limit, so noise does not yet bound the bandwidth. The TIA phase margin at ff_cold fell to
+54.8 degrees (tia_loop), against a target of 60 to 70 degrees, and the
+peaking at the cold corners is what limits a further rise of the loop gain.
+
+17. Offset correction range
+---------------------------
+
+An operating-point deck of the chain with the offset loop closed and a DC
+input current of -1.6 to +1.6 uA (about 60 mV of chain offset) left 31 mV
+uncorrected at ss_cold: the correction pair ran out of range and its tail
+left saturation. The correction tail is now 140 uA instead of 60 uA, and
+the pair is W 48 um at L 2 um, where its lower threshold keeps the tail in
+saturation at -40 C. The same deck now leaves 3.7 mV at ss_cold and 3.6 mV
+at ff_hot for 60 mV, set by the gain of about 20 of the sense OTA, and
+uses 73 mV of the hold-capacitor swing. The loop crosses at 9 MHz with
+71 degrees of phase margin at ss_cold (offset_loop).
