@@ -58,11 +58,12 @@ $(COSIM_LIB): build/cosim/rx_sequencer_cosim.v
 # Layout of rx_core
 # ----------------------------------------------------------------------------
 
-CORE_GDS := build/gds/rx_core.gds
+CORE_GDS       := build/gds/rx_core.gds
+CORE_EXTRACTED := build/extracted/rx_core_merged.spice
 
 .PHONY: layout
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(CORE_EXTRACTED)
 
 # Magic writes rppd without EXTBlock, so KLayout adds it afterwards
 $(CORE_GDS): layout/rx_core.tcl layout/extblock.py
@@ -72,6 +73,12 @@ $(CORE_GDS): layout/rx_core.tcl layout/extblock.py
 	    layout/rx_core.tcl < /dev/null > build/gds/rx_core.log 2>&1
 	test -f $@ || (tail -20 build/gds/rx_core.log; exit 1)
 	klayout -b -r layout/extblock.py -rd gds=$@
+
+# Magic extracts every finger as a device; the whole-macro benches simulate
+# the fingers merged, which keeps their run time near the schematic's
+$(CORE_EXTRACTED): $(CORE_GDS) build/netlist/rx_core.spice scripts/merge_fingers.tcl
+	signoff extract signoff/rx_core.toml rx_core > build/gds/extract.log 2>&1 || (tail -20 build/gds/extract.log; exit 1)
+	tclsh scripts/merge_fingers.tcl build/extracted/rx_core.spice $@
 
 doc/rx_core_layout.png: $(CORE_GDS) layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ \

@@ -57,9 +57,9 @@ fclose $handle
 alterparam code = $code
 alterparam search = 0
 reset
-save v(stop1) v(stop2) v(stop3) v(ready) v(xbench.vdda) v(xbench.vssa) v(xbench.inp) v(xbench.inn) v(xbench.xdut.xcore.tp) v(xbench.xdut.xcore.tn) v(xbench.xdut.xcore.xtia.xa) v(xbench.xdut.xcore.xtia.xb) v(xbench.xdut.xcore.xtia.sa) v(xbench.xdut.xcore.xtia.sb) v(xbench.xdut.xcore.o1p) v(xbench.xdut.xcore.o1n) v(xbench.xdut.xcore.xpa1.s) v(xbench.xdut.xcore.xpa2.s) v(xbench.xdut.vop) v(xbench.xdut.von)
+save v(stop1) v(stop2) v(stop3) v(ready) v(xbench.vdda) v(xbench.vssa) v(xbench.inp) v(xbench.inn) v(xbench.xdut.xcore.tp) v(xbench.xdut.xcore.tn) v(xbench.xdut.xcore.xtia_xa) v(xbench.xdut.xcore.xtia_xb) v(xbench.xdut.xcore.xtia_sa) v(xbench.xdut.xcore.xtia_sb) v(xbench.xdut.xcore.o1p) v(xbench.xdut.xcore.o1n) v(xbench.xdut.xcore.xpa1_s) v(xbench.xdut.xcore.xpa2_s) v(xbench.xdut.vop) v(xbench.xdut.von)
 tran 0.2n 1.1u
-wrdata walk.txt v(stop1) v(stop2) v(stop3) v(ready) v(xbench.vdda) v(xbench.vssa) v(xbench.inp) v(xbench.inn) v(xbench.xdut.xcore.tp) v(xbench.xdut.xcore.tn) v(xbench.xdut.xcore.xtia.xa) v(xbench.xdut.xcore.xtia.xb) v(xbench.xdut.xcore.xtia.sa) v(xbench.xdut.xcore.xtia.sb) v(xbench.xdut.xcore.o1p) v(xbench.xdut.xcore.o1n) v(xbench.xdut.xcore.xpa1.s) v(xbench.xdut.xcore.xpa2.s) v(xbench.xdut.vop) v(xbench.xdut.von)
+wrdata walk.txt v(stop1) v(stop2) v(stop3) v(ready) v(xbench.vdda) v(xbench.vssa) v(xbench.inp) v(xbench.inn) v(xbench.xdut.xcore.tp) v(xbench.xdut.xcore.tn) v(xbench.xdut.xcore.xtia_xa) v(xbench.xdut.xcore.xtia_xb) v(xbench.xdut.xcore.xtia_sa) v(xbench.xdut.xcore.xtia_sb) v(xbench.xdut.xcore.o1p) v(xbench.xdut.xcore.o1n) v(xbench.xdut.xcore.xpa1_s) v(xbench.xdut.xcore.xpa2_s) v(xbench.xdut.vop) v(xbench.xdut.von)
 echo "code = $code" > walk_values.txt
 echo "slope_a_per_s = 20" >> walk_values.txt
 echo "ramp_s = 215e-9" >> walk_values.txt

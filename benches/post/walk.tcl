@@ -59,8 +59,8 @@ set vssa  [measure::column $table v(xbench.vssa)]
 set vdda  [measure::column $table v(xbench.vdda)]
 set margin {}
 foreach node {xbench.inp xbench.inn xbench.xdut.xcore.tp xbench.xdut.xcore.tn
-        xbench.xdut.xcore.xtia.xa xbench.xdut.xcore.xtia.xb xbench.xdut.xcore.o1p
-        xbench.xdut.xcore.o1n xbench.xdut.xcore.xpa1.s xbench.xdut.xcore.xpa2.s
+        xbench.xdut.xcore.xtia_xa xbench.xdut.xcore.xtia_xb xbench.xdut.xcore.o1p
+        xbench.xdut.xcore.o1n xbench.xdut.xcore.xpa1_s xbench.xdut.xcore.xpa2_s
         xbench.xdut.vop xbench.xdut.von} {
     set bias [measure::difference [measure::column $table v($node)] $vssa]
     set least [measure::extreme $time $bias $start $end min]
@@ -68,7 +68,7 @@ foreach node {xbench.inp xbench.inn xbench.xdut.xcore.tp xbench.xdut.xcore.tn
         set margin $least
     }
 }
-foreach node {xbench.xdut.xcore.tp xbench.xdut.xcore.tn xbench.xdut.xcore.xtia.sa xbench.xdut.xcore.xtia.sb} {
+foreach node {xbench.xdut.xcore.tp xbench.xdut.xcore.tn xbench.xdut.xcore.xtia_sa xbench.xdut.xcore.xtia_sb} {
     set bias [measure::difference $vdda [measure::column $table v($node)]]
     set least [measure::extreme $time $bias $start $end min]
     if {$least < $margin} {
