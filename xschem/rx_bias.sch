@@ -36,14 +36,14 @@ C {opin.sym} -300 -390 0 0 {name=p10 lab=idac_u}
 C {iopin.sym} -400 -480 0 0 {name=p11 lab=vdda}
 C {iopin.sym} -400 -450 0 0 {name=p12 lab=vssa}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MP1 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MP1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=core_p}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=core_cas1}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdda}
-T {L 2 um, 1.25 uA/um for low VSG} -40 -555 0 0 0.2 0.2 {}
+T {L 1 um, 2.5 uA/um, small gate for wake-up} -40 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MPC1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MPC1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -510 0 1 {name=l5 lab=core_cas1}
 C {lab_pin.sym} -20 -480 0 0 {name=l6 lab=vcasp}
 C {lab_pin.sym} 20 -450 0 1 {name=l7 lab=core_p}
@@ -69,14 +69,14 @@ C {lab_pin.sym} 150 -180 0 1 {name=l17 lab=core_r}
 C {lab_pin.sym} 150 -120 0 1 {name=l18 lab=vssa}
 T {2.2 kOhm, 50 uA at tt} 110 -95 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -600 0 0 {name=MP2 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -600 0 0 {name=MP2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -630 0 1 {name=l19 lab=vdda}
 C {lab_pin.sym} 230 -600 0 0 {name=l20 lab=core_p}
 C {lab_pin.sym} 270 -570 0 1 {name=l21 lab=core_cas2}
 C {lab_pin.sym} 270 -600 0 1 {name=l22 lab=vdda}
 T {same as MP1} 210 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -480 0 0 {name=MPC2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -480 0 0 {name=MPC2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -510 0 1 {name=l23 lab=core_cas2}
 C {lab_pin.sym} 230 -480 0 0 {name=l24 lab=vcasp}
 C {lab_pin.sym} 270 -450 0 1 {name=l25 lab=core_n}
@@ -90,35 +90,35 @@ C {lab_pin.sym} 270 -150 0 1 {name=l29 lab=vssa}
 C {lab_pin.sym} 270 -180 0 1 {name=l30 lab=vssa}
 T {15.6 uA/um at L 0.5 um, as the post-amp pair} 210 -135 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=MPB l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=MPB l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -630 0 1 {name=l31 lab=vdda}
 C {lab_pin.sym} 480 -600 0 0 {name=l32 lab=vcasp}
 C {lab_pin.sym} 520 -570 0 1 {name=l33 lab=vcasp}
 C {lab_pin.sym} 520 -600 0 1 {name=l34 lab=vdda}
-T {vcasp 0.67 V below vdda at tt} 460 -555 0 0 0.2 0.2 {}
+T {vcasp 0.84 V below vdda at tt} 460 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MNSFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MNSFP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=l35 lab=vcasp}
 C {lab_pin.sym} 480 -300 0 0 {name=l36 lab=bias_en}
 C {lab_pin.sym} 520 -270 0 1 {name=l37 lab=vcasp_feed}
 C {lab_pin.sym} 520 -300 0 1 {name=l38 lab=vssa}
 T {series switch for power-down} 460 -255 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -180 0 0 {name=MNFP l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -180 0 0 {name=MNFP l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -210 0 1 {name=l39 lab=vcasp_feed}
 C {lab_pin.sym} 480 -180 0 0 {name=l40 lab=core_n}
 C {lab_pin.sym} 520 -150 0 1 {name=l41 lab=vssa}
 C {lab_pin.sym} 520 -180 0 1 {name=l42 lab=vssa}
-T {quarter of the core current} 460 -135 0 0 0.2 0.2 {}
+T {full core current into MPB} 460 -135 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -600 0 0 {name=MSU1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -600 0 0 {name=MSU1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -630 0 1 {name=l43 lab=vdda}
 C {lab_pin.sym} 730 -600 0 0 {name=l44 lab=bias_en_b}
 C {lab_pin.sym} 770 -570 0 1 {name=l45 lab=start_stack}
 C {lab_pin.sym} 770 -600 0 1 {name=l46 lab=vdda}
-T {weak pull-up, under 1 uA} 710 -555 0 0 0.2 0.2 {}
+T {pull-up near 4 uA, kicks within 5 ns} 710 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -480 0 0 {name=MSU2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -480 0 0 {name=MSU2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -510 0 1 {name=l47 lab=start_stack}
 C {lab_pin.sym} 730 -480 0 0 {name=l48 lab=bias_en_b}
 C {lab_pin.sym} 770 -450 0 1 {name=l49 lab=start}
@@ -160,126 +160,126 @@ C {lab_pin.sym} 1270 -150 0 1 {name=l69 lab=vssa}
 C {lab_pin.sym} 1270 -180 0 1 {name=l70 lab=vssa}
 T {as MN1, overrides the pull-up} 1210 -135 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=MPA[2:1] l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=MPA[2:1] l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -630 0 1 {name=l71 lab=vdda}
 C {lab_pin.sym} 1480 -600 0 0 {name=l72 lab=core_p}
 C {lab_pin.sym} 1520 -570 0 1 {name=l73 lab=pa2_src,pa1_src}
 C {lab_pin.sym} 1520 -600 0 1 {name=l74 lab=vdda}
 T {1:1 with MP1, 50 uA each} 1460 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -480 0 0 {name=MPAC[2:1] l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -480 0 0 {name=MPAC[2:1] l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -510 0 1 {name=l75 lab=pa2_src,pa1_src}
 C {lab_pin.sym} 1480 -480 0 0 {name=l76 lab=vcasp}
 C {lab_pin.sym} 1520 -450 0 1 {name=l77 lab=ib_pa2,ib_pa1}
 C {lab_pin.sym} 1520 -480 0 1 {name=l78 lab=vdda}
 T {cascode, pin up to 0.6 V} 1460 -435 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -600 0 0 {name=MPT l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -600 0 0 {name=MPT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -630 0 1 {name=l79 lab=vdda}
 C {lab_pin.sym} 1730 -600 0 0 {name=l80 lab=core_p}
 C {lab_pin.sym} 1770 -570 0 1 {name=l81 lab=tia_feed}
 C {lab_pin.sym} 1770 -600 0 1 {name=l82 lab=vdda}
 T {1:5 of MP1, 10 uA} 1710 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -480 0 0 {name=MPTC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -480 0 0 {name=MPTC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -510 0 1 {name=l83 lab=tia_feed}
 C {lab_pin.sym} 1730 -480 0 0 {name=l84 lab=vcasp}
 C {lab_pin.sym} 1770 -450 0 1 {name=l85 lab=tia_ref}
 C {lab_pin.sym} 1770 -480 0 1 {name=l86 lab=vdda}
 T {cascode} 1710 -435 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -300 0 0 {name=MNTRC l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -300 0 0 {name=MNTRC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -330 0 1 {name=l87 lab=tia_ref}
 C {lab_pin.sym} 1730 -300 0 0 {name=l88 lab=vcasn}
 C {lab_pin.sym} 1770 -270 0 1 {name=l89 lab=tia_ref_src}
 C {lab_pin.sym} 1770 -300 0 1 {name=l90 lab=vssa}
 T {low-voltage cascode reference} 1710 -255 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -180 0 0 {name=MNTR l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -180 0 0 {name=MNTR l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -210 0 1 {name=l91 lab=tia_ref_src}
 C {lab_pin.sym} 1730 -180 0 0 {name=l92 lab=tia_ref}
 C {lab_pin.sym} 1770 -150 0 1 {name=l93 lab=vssa}
 C {lab_pin.sym} 1770 -180 0 1 {name=l94 lab=vssa}
-T {2.5 uA/um at L 2 um} 1710 -135 0 0 0.2 0.2 {}
+T {5 uA/um at L 1 um} 1710 -135 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=MNTC l=0.5u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=MNTC l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l95 lab=ib_tia}
 C {lab_pin.sym} 1980 -300 0 0 {name=l96 lab=vcasn}
 C {lab_pin.sym} 2020 -270 0 1 {name=l97 lab=tia_src}
 C {lab_pin.sym} 2020 -300 0 1 {name=l98 lab=vssa}
 T {cascode, pin down to 0.39 V} 1960 -255 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=MNT l=2u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=MNT l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -210 0 1 {name=l99 lab=tia_src}
 C {lab_pin.sym} 1980 -180 0 0 {name=l100 lab=tia_ref}
 C {lab_pin.sym} 2020 -150 0 1 {name=l101 lab=vssa}
 C {lab_pin.sym} 2020 -180 0 1 {name=l102 lab=vssa}
-T {5x MNTR, 50 uA} 1960 -135 0 0 0.2 0.2 {}
+T {5x MNTR, 2 um fingers as MNTR} 1960 -135 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -180 0 0 {name=MNR[1:0] l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -180 0 0 {name=MNR[1:0] l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 -210 0 1 {name=l103 lab=iref}
 C {lab_pin.sym} 2230 -180 0 0 {name=l104 lab=iref}
 C {lab_pin.sym} 2270 -150 0 1 {name=l105 lab=vssa}
 C {lab_pin.sym} 2270 -180 0 1 {name=l106 lab=vssa}
-T {two 5 uA units, L 4 um for matching} 2210 -135 0 0 0.2 0.2 {}
+T {two 5 uA units, 1u/2u for a small iref node} 2210 -135 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -600 0 0 {name=MPR l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -600 0 0 {name=MPR l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -630 0 1 {name=l107 lab=vdda}
 C {lab_pin.sym} 2480 -600 0 0 {name=l108 lab=ref_p}
 C {lab_pin.sym} 2520 -570 0 1 {name=l109 lab=ref_p_src}
 C {lab_pin.sym} 2520 -600 0 1 {name=l110 lab=vdda}
-T {10 uA at 1.25 uA/um} 2460 -555 0 0 0.2 0.2 {}
+T {20 uA, twice the old feed for speed} 2460 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -480 0 0 {name=MPRC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -480 0 0 {name=MPRC l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -510 0 1 {name=l111 lab=ref_p_src}
 C {lab_pin.sym} 2480 -480 0 0 {name=l112 lab=vcasp}
 C {lab_pin.sym} 2520 -450 0 1 {name=l113 lab=ref_p}
 C {lab_pin.sym} 2520 -480 0 1 {name=l114 lab=vdda}
 T {cascode, MPR at the VSD of MPO} 2460 -435 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -300 0 0 {name=MNSFR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -300 0 0 {name=MNSFR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -330 0 1 {name=l115 lab=ref_p}
 C {lab_pin.sym} 2480 -300 0 0 {name=l116 lab=bias_en}
 C {lab_pin.sym} 2520 -270 0 1 {name=l117 lab=ref_p_feed}
 C {lab_pin.sym} 2520 -300 0 1 {name=l118 lab=vssa}
 T {series switch for power-down} 2460 -255 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -180 0 0 {name=MNFR[1:0] l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -180 0 0 {name=MNFR[3:0] l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -210 0 1 {name=l119 lab=ref_p_feed}
 C {lab_pin.sym} 2480 -180 0 0 {name=l120 lab=iref}
 C {lab_pin.sym} 2520 -150 0 1 {name=l121 lab=vssa}
 C {lab_pin.sym} 2520 -180 0 1 {name=l122 lab=vssa}
-T {two units, 10 uA} 2460 -135 0 0 0.2 0.2 {}
+T {four units, 20 uA} 2460 -135 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 -600 0 0 {name=MPFN l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 -600 0 0 {name=MPFN l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2770 -630 0 1 {name=l123 lab=vdda}
 C {lab_pin.sym} 2730 -600 0 0 {name=l124 lab=ref_p}
 C {lab_pin.sym} 2770 -570 0 1 {name=l125 lab=vcasn_src}
 C {lab_pin.sym} 2770 -600 0 1 {name=l126 lab=vdda}
-T {half of MPR, 5 uA} 2710 -555 0 0 0.2 0.2 {}
+T {quarter of MPR, 5 uA} 2710 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 -480 0 0 {name=MPFNC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 -480 0 0 {name=MPFNC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2770 -510 0 1 {name=l127 lab=vcasn_src}
 C {lab_pin.sym} 2730 -480 0 0 {name=l128 lab=vcasp}
 C {lab_pin.sym} 2770 -450 0 1 {name=l129 lab=vcasn}
 C {lab_pin.sym} 2770 -480 0 1 {name=l130 lab=vdda}
 T {cascode} 2710 -435 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 -180 0 0 {name=MNB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 -180 0 0 {name=MNB l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2770 -210 0 1 {name=l131 lab=vcasn}
 C {lab_pin.sym} 2730 -180 0 0 {name=l132 lab=vcasn}
 C {lab_pin.sym} 2770 -150 0 1 {name=l133 lab=vssa}
 C {lab_pin.sym} 2770 -180 0 1 {name=l134 lab=vssa}
-T {vcasn 0.56 V at tt} 2710 -135 0 0 0.2 0.2 {}
+T {vcasn 0.57 V at tt} 2710 -135 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=MPFD l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=MPFD l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -630 0 1 {name=l135 lab=vdda}
 C {lab_pin.sym} 2980 -600 0 0 {name=l136 lab=ref_p}
 C {lab_pin.sym} 3020 -570 0 1 {name=l137 lab=vcasd_src}
 C {lab_pin.sym} 3020 -600 0 1 {name=l138 lab=vdda}
-T {half of MPR, 5 uA} 2960 -555 0 0 0.2 0.2 {}
+T {quarter of MPR, 5 uA} 2960 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -480 0 0 {name=MPFDC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -480 0 0 {name=MPFDC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -510 0 1 {name=l139 lab=vcasd_src}
 C {lab_pin.sym} 2980 -480 0 0 {name=l140 lab=vcasp}
 C {lab_pin.sym} 3020 -450 0 1 {name=l141 lab=vcasd}
@@ -291,42 +291,42 @@ C {lab_pin.sym} 3020 -330 0 1 {name=l143 lab=vcasd}
 C {lab_pin.sym} 2980 -300 0 0 {name=l144 lab=vcasd}
 C {lab_pin.sym} 3020 -270 0 1 {name=l145 lab=vcasd_mid}
 C {lab_pin.sym} 3020 -300 0 1 {name=l146 lab=vssa}
-T {copy of MNDC} 2960 -255 0 0 0.2 0.2 {}
+T {MNDC at a quarter of its current} 2960 -255 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -180 0 0 {name=MNBD1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -180 0 0 {name=MNBD1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -210 0 1 {name=l147 lab=vcasd_mid}
 C {lab_pin.sym} 2980 -180 0 0 {name=l148 lab=vcasd_mid}
 C {lab_pin.sym} 3020 -150 0 1 {name=l149 lab=vssa}
 C {lab_pin.sym} 3020 -180 0 1 {name=l150 lab=vssa}
 T {copy of an MNR unit} 2960 -135 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -600 0 0 {name=MPO[2:0] l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -600 0 0 {name=MPO[2:0] l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3270 -630 0 1 {name=l151 lab=vdda}
 C {lab_pin.sym} 3230 -600 0 0 {name=l152 lab=ref_p}
 C {lab_pin.sym} 3270 -570 0 1 {name=l153 lab=cmpu_src,cmpl_src,off_src}
 C {lab_pin.sym} 3270 -600 0 1 {name=l154 lab=vdda}
-T {2x MPR, 20 uA each} 3210 -555 0 0 0.2 0.2 {}
+T {as MPR, 20 uA each} 3210 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -480 0 0 {name=MPOC[2:0] l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -480 0 0 {name=MPOC[2:0] l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3270 -510 0 1 {name=l155 lab=cmpu_src,cmpl_src,off_src}
 C {lab_pin.sym} 3230 -480 0 0 {name=l156 lab=vcasp}
 C {lab_pin.sym} 3270 -450 0 1 {name=l157 lab=ib_cmpu,ib_cmpl,ib_off}
 C {lab_pin.sym} 3270 -480 0 1 {name=l158 lab=vdda}
 T {cascode, pin up to 0.7 V} 3210 -435 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -300 0 0 {name=MNDC[1:0] l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -300 0 0 {name=MNDC[1:0] l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -330 0 1 {name=l159 lab=idac_u,idac_l}
 C {lab_pin.sym} 3480 -300 0 0 {name=l160 lab=vcasd}
 C {lab_pin.sym} 3520 -270 0 1 {name=l161 lab=dacu_src,dacl_src}
 C {lab_pin.sym} 3520 -300 0 1 {name=l162 lab=vssa}
 T {cascode, holds MND at the VDS of MNR} 3460 -255 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -180 0 0 {name=MND[1:0] l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 -210 0 1 {name=l163 lab=dacu_src,dacl_src}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -180 0 0 {name=MND[7:0] l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -210 0 1 {name=l163 lab=dacu_sw,dacu_sw,dacu_sw,dacu_sw,dacl_sw,dacl_sw,dacl_sw,dacl_sw}
 C {lab_pin.sym} 3480 -180 0 0 {name=l164 lab=iref}
 C {lab_pin.sym} 3520 -150 0 1 {name=l165 lab=vssa}
 C {lab_pin.sym} 3520 -180 0 1 {name=l166 lab=vssa}
-T {one unit, half of iref} 3460 -135 0 0 0.2 0.2 {}
+T {four units a DAC, 19 uA} 3460 -135 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -600 0 0 {name=MINVP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3770 -630 0 1 {name=l167 lab=vdda}
@@ -392,3 +392,98 @@ C {sg13g2_pr/cap_cpara.sym} 4250 0 0 0 {name=C6 model=cparasitic C=20f spicepref
 C {lab_pin.sym} 4250 -30 0 1 {name=l197 lab=vcasd}
 C {lab_pin.sym} 4250 30 0 1 {name=l198 lab=vssa}
 T {vcasd to the DAC sinks} 4290 20 0 0 0.2 0.2 {}
+
+T {-- Fast charge ------------------------------------------------------------} 4700 -720 0 0 0.3 0.3 {}
+T {boost_b is low for about 10 ns after bias_en rises (13 ns at ss).
+MFI1 and MFI2 then push about 50 uA into the iref diode, so every
+mirror fed from iref slews at several times its own current. MNDS
+holds the DAC sinks off meanwhile, because a DAC string driven with
+that overshoot undershoots its common mode by 100 mV.} 4700 -100 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 4700 -600 0 0 {name=RB w=0.5e-6 l=115e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4700 -630 0 1 {name=l301 lab=bias_en}
+C {lab_pin.sym} 4700 -570 0 1 {name=l302 lab=delay}
+T {60 kOhm, with CB sets the pulse} 4660 -555 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 4700 -420 0 0 {name=CB model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {lab_pin.sym} 4700 -450 0 1 {name=l303 lab=delay}
+C {lab_pin.sym} 4700 -390 0 1 {name=l304 lab=vssa}
+T {180 fF} 4660 -375 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 4950 -600 0 0 {name=MDIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4970 -630 0 1 {name=l305 lab=vdda}
+C {lab_pin.sym} 4930 -600 0 0 {name=l306 lab=delay}
+C {lab_pin.sym} 4970 -570 0 1 {name=l307 lab=delay_b}
+C {lab_pin.sym} 4970 -600 0 1 {name=l308 lab=vdda}
+T {delay inverter} 4910 -555 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 4950 -300 0 0 {name=MDIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4970 -330 0 1 {name=l309 lab=delay_b}
+C {lab_pin.sym} 4930 -300 0 0 {name=l310 lab=delay}
+C {lab_pin.sym} 4970 -270 0 1 {name=l311 lab=delay_stack}
+C {lab_pin.sym} 4970 -300 0 1 {name=l312 lab=vssa}
+T {stacked, two off in power-down} 4910 -255 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 4950 -180 0 0 {name=MDIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4970 -210 0 1 {name=l313 lab=delay_stack}
+C {lab_pin.sym} 4930 -180 0 0 {name=l314 lab=delay}
+C {lab_pin.sym} 4970 -150 0 1 {name=l315 lab=vssa}
+C {lab_pin.sym} 4970 -180 0 1 {name=l316 lab=vssa}
+T {same as MDIN1} 4910 -135 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -600 0 0 {name=MBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5220 -630 0 1 {name=l317 lab=vdda}
+C {lab_pin.sym} 5180 -600 0 0 {name=l318 lab=bias_en}
+C {lab_pin.sym} 5220 -570 0 1 {name=l319 lab=boost_b}
+C {lab_pin.sym} 5220 -600 0 1 {name=l320 lab=vdda}
+T {NAND of bias_en and delay_b} 5160 -555 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 5450 -600 0 0 {name=MBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5470 -630 0 1 {name=l321 lab=vdda}
+C {lab_pin.sym} 5430 -600 0 0 {name=l322 lab=delay_b}
+C {lab_pin.sym} 5470 -570 0 1 {name=l323 lab=boost_b}
+C {lab_pin.sym} 5470 -600 0 1 {name=l324 lab=vdda}
+T {same as MBP1} 5410 -555 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -420 0 0 {name=MBN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -450 0 1 {name=l325 lab=boost_b}
+C {lab_pin.sym} 5180 -420 0 0 {name=l326 lab=delay_b}
+C {lab_pin.sym} 5220 -390 0 1 {name=l327 lab=boost_n1}
+C {lab_pin.sym} 5220 -420 0 1 {name=l328 lab=vssa}
+T {minimum length} 5160 -375 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -300 0 0 {name=MBN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -330 0 1 {name=l329 lab=boost_n1}
+C {lab_pin.sym} 5180 -300 0 0 {name=l330 lab=bias_en}
+C {lab_pin.sym} 5220 -270 0 1 {name=l331 lab=boost_n2}
+C {lab_pin.sym} 5220 -300 0 1 {name=l332 lab=vssa}
+T {bias_en twice, two off in power-down} 5160 -255 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -180 0 0 {name=MBN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -210 0 1 {name=l333 lab=boost_n2}
+C {lab_pin.sym} 5180 -180 0 0 {name=l334 lab=bias_en}
+C {lab_pin.sym} 5220 -150 0 1 {name=l335 lab=vssa}
+C {lab_pin.sym} 5220 -180 0 1 {name=l336 lab=vssa}
+T {same as MBN2} 5160 -135 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -600 0 0 {name=MFI1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5720 -630 0 1 {name=l337 lab=vdda}
+C {lab_pin.sym} 5680 -600 0 0 {name=l338 lab=boost_b}
+C {lab_pin.sym} 5720 -570 0 1 {name=l339 lab=fast_stack}
+C {lab_pin.sym} 5720 -600 0 1 {name=l340 lab=vdda}
+T {about 50 uA into iref while boost_b is low} 5660 -555 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -480 0 0 {name=MFI2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5720 -510 0 1 {name=l341 lab=fast_stack}
+C {lab_pin.sym} 5680 -480 0 0 {name=l342 lab=bias_en_b}
+C {lab_pin.sym} 5720 -450 0 1 {name=l343 lab=iref}
+C {lab_pin.sym} 5720 -480 0 1 {name=l344 lab=vdda}
+T {second off device in power-down} 5660 -435 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 5950 -300 0 0 {name=MNDS[1:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5970 -330 0 1 {name=l345 lab=dacu_src,dacl_src}
+C {lab_pin.sym} 5930 -300 0 0 {name=l346 lab=boost_b}
+C {lab_pin.sym} 5970 -270 0 1 {name=l347 lab=dacu_sw,dacl_sw}
+C {lab_pin.sym} 5970 -300 0 1 {name=l348 lab=vssa}
+T {DAC sinks off during the boost, 5 mV drop} 5910 -255 0 0 0.2 0.2 {}
+

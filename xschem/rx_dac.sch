@@ -9,12 +9,20 @@ rx_dac.sch  Six-bit rppd string threshold DAC
 ------------------------------------------------------------} -900 -900 0 0 0.3 0.3 {}
 T {String and top resistor} -560 -420 0 0 0.3 0.3 {}
 T {Code inverters} -560 120 0 0 0.3 0.3 {}
-T {thp tree, taps 63 to 126} -40 -420 0 0 0.3 0.3 {}
-T {thn tree, taps 63 down to 0} -40 80 0 0 0.3 0.3 {}
-T {RTOP is 136 units (41.0 kOhm at tt) so that tap 63 sits 0.30 V
-below vdda at 5 uA, matching the post-amplifier output
+T {Predecoders} -560 700 0 0 0.3 0.3 {}
+T {thp selector, taps 63 to 126} 400 -420 0 0 0.3 0.3 {}
+T {thn selector, taps 63 down to 0} 400 80 0 0 0.3 0.3 {}
+T {RTOP is 136 units (10.3 kOhm at tt) so that tap 63 sits 0.30 V
+below vdda at 20 uA, matching the post-amplifier output
 common mode. Retune the count when the post-amplifier
 stage 2 load is final.} -900 -420 0 0 0.2 0.2 {}
+T {Each output reaches its tap through two switches, a group
+switch from the low three code bits and a column switch from
+the high three, so the differential path is about 6 kOhm.
+CD across the outputs takes the charge that the comparator
+input pair couples in. The predecoders are NAND3 gates with
+every device doubled in series, so each path from vdda holds
+two off devices whatever the code.} 400 600 0 0 0.2 0.2 {}
 
 C {ipin.sym} -900 -700 0 0 {name=p1 lab=code[5:0]}
 C {opin.sym} -860 -560 0 0 {name=p2 lab=thp}
@@ -23,15 +31,15 @@ C {ipin.sym} -900 -660 0 0 {name=p4 lab=idac}
 C {iopin.sym} -900 -620 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -900 -600 0 0 {name=p6 lab=vssa}
 
-C {sg13g2_pr/rppd.sym} -500 -300 0 0 {name=RTOP[135:0] w=2u l=2.06u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 -300 0 0 {name=RTOP[135:0] w=8u l=2.06u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -330 0 0 {name=l1 lab=vdda,top[134:0]}
 C {lab_pin.sym} -500 -270 0 0 {name=l2 lab=top[134:0],tap[126]}
 T {same unit as the string, tracks it} -480 -350 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} -500 -100 0 0 {name=RS[125:0] w=2u l=2.06u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 -100 0 0 {name=RS[125:0] w=8u l=2.06u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -130 0 0 {name=l3 lab=tap[126:1]}
 C {lab_pin.sym} -500 -70 0 0 {name=l4 lab=tap[125:1],idac}
-T {301 Ohm, 4 um2 for 0.7 % matching} -480 -150 0 0 0.2 0.2 {}
+T {75.6 Ohm, 16 um2 for matching} -480 -150 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} -300 -100 0 0 {name=CIDAC model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -300 -130 0 0 {name=l5 lab=idac}
@@ -43,203 +51,236 @@ C {lab_pin.sym} -520 200 0 0 {name=l7 lab=code[5:0]}
 C {lab_pin.sym} -480 170 0 0 {name=l8 lab=vdda}
 C {lab_pin.sym} -480 230 0 0 {name=l9 lab=pstack[5:0]}
 C {lab_pin.sym} -480 200 0 0 {name=l10 lab=vdda}
-T {drives gates only, stacked for power-down} -400 190 0 0 0.2 0.2 {}
+T {drives gates only, stacked for power-down} -520 245 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 300 0 0 {name=MIP2[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 300 0 0 {name=l11 lab=code[5:0]}
 C {lab_pin.sym} -480 270 0 0 {name=l12 lab=pstack[5:0]}
 C {lab_pin.sym} -480 330 0 0 {name=l13 lab=code_n[5:0]}
 C {lab_pin.sym} -480 300 0 0 {name=l14 lab=vdda}
-T {drives gates only, stacked for power-down} -400 290 0 0 0.2 0.2 {}
+T {drives gates only, stacked for power-down} -520 345 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 400 0 0 {name=MIN2[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -520 400 0 0 {name=l15 lab=code[5:0]}
 C {lab_pin.sym} -480 370 0 0 {name=l16 lab=code_n[5:0]}
 C {lab_pin.sym} -480 430 0 0 {name=l17 lab=nstack[5:0]}
 C {lab_pin.sym} -480 400 0 0 {name=l18 lab=vssa}
-T {drives gates only, stacked for power-down} -400 390 0 0 0.2 0.2 {}
+T {drives gates only, stacked for power-down} -520 445 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 500 0 0 {name=MIN1[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -520 500 0 0 {name=l19 lab=code[5:0]}
 C {lab_pin.sym} -480 470 0 0 {name=l20 lab=nstack[5:0]}
 C {lab_pin.sym} -480 530 0 0 {name=l21 lab=vssa}
 C {lab_pin.sym} -480 500 0 0 {name=l22 lab=vssa}
-T {drives gates only, stacked for power-down} -400 490 0 0 0.2 0.2 {}
+T {drives gates only, stacked for power-down} -520 545 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MU0E[31:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -300 0 0 {name=l23 lab=code[0]}
-C {lab_pin.sym} 20 -330 0 0 {name=l24 lab=tap[125:63:2]}
-C {lab_pin.sym} 20 -270 0 0 {name=l25 lab=upper1[31:0]}
-C {lab_pin.sym} 20 -300 0 0 {name=l26 lab=vdda}
-T {no DC current, wider adds tree C} -20 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 800 0 0 {name=MAP01[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 800 0 0 {name=l23 lab=code[0],code_n[0],code[0],code_n[0],code[0],code_n[0],code[0],code_n[0]}
+C {lab_pin.sym} -480 770 0 0 {name=l24 lab=vdda}
+C {lab_pin.sym} -480 830 0 0 {name=l25 lab=a_p0[7:0]}
+C {lab_pin.sym} -480 800 0 0 {name=l26 lab=vdda}
+T {NAND3 pull-up, stacked} -520 845 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MU0O[31:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -150 0 0 {name=l27 lab=code_n[0]}
-C {lab_pin.sym} 20 -180 0 0 {name=l28 lab=tap[126:64:2]}
-C {lab_pin.sym} 20 -120 0 0 {name=l29 lab=upper1[31:0]}
-C {lab_pin.sym} 20 -150 0 0 {name=l30 lab=vdda}
-T {no DC current, wider adds tree C} -20 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 920 0 0 {name=MAP02[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 920 0 0 {name=l27 lab=code[0],code_n[0],code[0],code_n[0],code[0],code_n[0],code[0],code_n[0]}
+C {lab_pin.sym} -480 890 0 0 {name=l28 lab=a_p0[7:0]}
+C {lab_pin.sym} -480 950 0 0 {name=l29 lab=asel_b[7:0]}
+C {lab_pin.sym} -480 920 0 0 {name=l30 lab=vdda}
+T {same as MAP01} -520 965 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=MU1E[15:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 -300 0 0 {name=l31 lab=code[1]}
-C {lab_pin.sym} 270 -330 0 0 {name=l32 lab=upper1[30:0:2]}
-C {lab_pin.sym} 270 -270 0 0 {name=l33 lab=upper2[15:0]}
-C {lab_pin.sym} 270 -300 0 0 {name=l34 lab=vdda}
-T {no DC current, wider adds tree C} 230 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 800 0 0 {name=MAP11[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -270 800 0 0 {name=l31 lab=code[1],code[1],code_n[1],code_n[1],code[1],code[1],code_n[1],code_n[1]}
+C {lab_pin.sym} -230 770 0 0 {name=l32 lab=vdda}
+C {lab_pin.sym} -230 830 0 0 {name=l33 lab=a_p1[7:0]}
+C {lab_pin.sym} -230 800 0 0 {name=l34 lab=vdda}
+T {NAND3 pull-up, stacked} -270 845 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -150 0 0 {name=MU1O[15:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 -150 0 0 {name=l35 lab=code_n[1]}
-C {lab_pin.sym} 270 -180 0 0 {name=l36 lab=upper1[31:1:2]}
-C {lab_pin.sym} 270 -120 0 0 {name=l37 lab=upper2[15:0]}
-C {lab_pin.sym} 270 -150 0 0 {name=l38 lab=vdda}
-T {no DC current, wider adds tree C} 230 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 920 0 0 {name=MAP12[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -270 920 0 0 {name=l35 lab=code[1],code[1],code_n[1],code_n[1],code[1],code[1],code_n[1],code_n[1]}
+C {lab_pin.sym} -230 890 0 0 {name=l36 lab=a_p1[7:0]}
+C {lab_pin.sym} -230 950 0 0 {name=l37 lab=asel_b[7:0]}
+C {lab_pin.sym} -230 920 0 0 {name=l38 lab=vdda}
+T {same as MAP11} -270 965 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MU2E[7:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -300 0 0 {name=l39 lab=code[2]}
-C {lab_pin.sym} 520 -330 0 0 {name=l40 lab=upper2[14:0:2]}
-C {lab_pin.sym} 520 -270 0 0 {name=l41 lab=upper3[7:0]}
-C {lab_pin.sym} 520 -300 0 0 {name=l42 lab=vdda}
-T {no DC current, wider adds tree C} 480 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MAP21[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 800 0 0 {name=l39 lab=code[2],code[2],code[2],code[2],code_n[2],code_n[2],code_n[2],code_n[2]}
+C {lab_pin.sym} 20 770 0 0 {name=l40 lab=vdda}
+C {lab_pin.sym} 20 830 0 0 {name=l41 lab=a_p2[7:0]}
+C {lab_pin.sym} 20 800 0 0 {name=l42 lab=vdda}
+T {NAND3 pull-up, stacked} -20 845 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -150 0 0 {name=MU2O[7:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -150 0 0 {name=l43 lab=code_n[2]}
-C {lab_pin.sym} 520 -180 0 0 {name=l44 lab=upper2[15:1:2]}
-C {lab_pin.sym} 520 -120 0 0 {name=l45 lab=upper3[7:0]}
-C {lab_pin.sym} 520 -150 0 0 {name=l46 lab=vdda}
-T {no DC current, wider adds tree C} 480 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=MAP22[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 920 0 0 {name=l43 lab=code[2],code[2],code[2],code[2],code_n[2],code_n[2],code_n[2],code_n[2]}
+C {lab_pin.sym} 20 890 0 0 {name=l44 lab=a_p2[7:0]}
+C {lab_pin.sym} 20 950 0 0 {name=l45 lab=asel_b[7:0]}
+C {lab_pin.sym} 20 920 0 0 {name=l46 lab=vdda}
+T {same as MAP21} -20 965 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=MU3E[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 -300 0 0 {name=l47 lab=code[3]}
-C {lab_pin.sym} 770 -330 0 0 {name=l48 lab=upper3[6:0:2]}
-C {lab_pin.sym} 770 -270 0 0 {name=l49 lab=upper4[3:0]}
-C {lab_pin.sym} 770 -300 0 0 {name=l50 lab=vdda}
-T {no DC current, wider adds tree C} 730 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1100 0 0 {name=MAN0[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -520 1100 0 0 {name=l47 lab=code[0],code_n[0],code[0],code_n[0],code[0],code_n[0],code[0],code_n[0]}
+C {lab_pin.sym} -480 1070 0 0 {name=l48 lab=asel_b[7:0]}
+C {lab_pin.sym} -480 1130 0 0 {name=l49 lab=a_n0[7:0]}
+C {lab_pin.sym} -480 1100 0 0 {name=l50 lab=vssa}
+T {NAND3 stack, each input twice} -520 1145 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -150 0 0 {name=MU3O[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 -150 0 0 {name=l51 lab=code_n[3]}
-C {lab_pin.sym} 770 -180 0 0 {name=l52 lab=upper3[7:1:2]}
-C {lab_pin.sym} 770 -120 0 0 {name=l53 lab=upper4[3:0]}
-C {lab_pin.sym} 770 -150 0 0 {name=l54 lab=vdda}
-T {no DC current, wider adds tree C} 730 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 1100 0 0 {name=MAN1[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -270 1100 0 0 {name=l51 lab=code[0],code_n[0],code[0],code_n[0],code[0],code_n[0],code[0],code_n[0]}
+C {lab_pin.sym} -230 1070 0 0 {name=l52 lab=a_n0[7:0]}
+C {lab_pin.sym} -230 1130 0 0 {name=l53 lab=a_n1[7:0]}
+C {lab_pin.sym} -230 1100 0 0 {name=l54 lab=vssa}
+T {NAND3 stack, each input twice} -270 1145 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MU4E[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -300 0 0 {name=l55 lab=code[4]}
-C {lab_pin.sym} 1020 -330 0 0 {name=l56 lab=upper4[2:0:2]}
-C {lab_pin.sym} 1020 -270 0 0 {name=l57 lab=upper5[1:0]}
-C {lab_pin.sym} 1020 -300 0 0 {name=l58 lab=vdda}
-T {no DC current, wider adds tree C} 980 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MAN2[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1100 0 0 {name=l55 lab=code[1],code[1],code_n[1],code_n[1],code[1],code[1],code_n[1],code_n[1]}
+C {lab_pin.sym} 20 1070 0 0 {name=l56 lab=a_n1[7:0]}
+C {lab_pin.sym} 20 1130 0 0 {name=l57 lab=a_n2[7:0]}
+C {lab_pin.sym} 20 1100 0 0 {name=l58 lab=vssa}
+T {NAND3 stack, each input twice} -20 1145 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -150 0 0 {name=MU4O[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -150 0 0 {name=l59 lab=code_n[4]}
-C {lab_pin.sym} 1020 -180 0 0 {name=l60 lab=upper4[3:1:2]}
-C {lab_pin.sym} 1020 -120 0 0 {name=l61 lab=upper5[1:0]}
-C {lab_pin.sym} 1020 -150 0 0 {name=l62 lab=vdda}
-T {no DC current, wider adds tree C} 980 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1100 0 0 {name=MAN3[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 1100 0 0 {name=l59 lab=code[1],code[1],code_n[1],code_n[1],code[1],code[1],code_n[1],code_n[1]}
+C {lab_pin.sym} 270 1070 0 0 {name=l60 lab=a_n2[7:0]}
+C {lab_pin.sym} 270 1130 0 0 {name=l61 lab=a_n3[7:0]}
+C {lab_pin.sym} 270 1100 0 0 {name=l62 lab=vssa}
+T {NAND3 stack, each input twice} 230 1145 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -300 0 0 {name=MU5E l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 -300 0 0 {name=l63 lab=code[5]}
-C {lab_pin.sym} 1270 -330 0 0 {name=l64 lab=upper5[0]}
-C {lab_pin.sym} 1270 -270 0 0 {name=l65 lab=thp}
-C {lab_pin.sym} 1270 -300 0 0 {name=l66 lab=vdda}
-T {no DC current, wider adds tree C} 1230 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=MAN4[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1100 0 0 {name=l63 lab=code[2],code[2],code[2],code[2],code_n[2],code_n[2],code_n[2],code_n[2]}
+C {lab_pin.sym} 520 1070 0 0 {name=l64 lab=a_n3[7:0]}
+C {lab_pin.sym} 520 1130 0 0 {name=l65 lab=a_n4[7:0]}
+C {lab_pin.sym} 520 1100 0 0 {name=l66 lab=vssa}
+T {NAND3 stack, each input twice} 480 1145 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -150 0 0 {name=MU5O l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 -150 0 0 {name=l67 lab=code_n[5]}
-C {lab_pin.sym} 1270 -180 0 0 {name=l68 lab=upper5[1]}
-C {lab_pin.sym} 1270 -120 0 0 {name=l69 lab=thp}
-C {lab_pin.sym} 1270 -150 0 0 {name=l70 lab=vdda}
-T {no DC current, wider adds tree C} 1230 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1100 0 0 {name=MAN5[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 730 1100 0 0 {name=l67 lab=code[2],code[2],code[2],code[2],code_n[2],code_n[2],code_n[2],code_n[2]}
+C {lab_pin.sym} 770 1070 0 0 {name=l68 lab=a_n4[7:0]}
+C {lab_pin.sym} 770 1130 0 0 {name=l69 lab=vssa}
+C {lab_pin.sym} 770 1100 0 0 {name=l70 lab=vssa}
+T {NAND3 stack, each input twice} 730 1145 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cpara.sym} 1450 -225 0 0 {name=CTHP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1450 -255 0 0 {name=l71 lab=thp}
-C {lab_pin.sym} 1450 -195 0 0 {name=l72 lab=vssa}
-T {route to comparator} 1470 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 1400 0 0 {name=MBP01[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 1400 0 0 {name=l71 lab=code[3],code_n[3],code[3],code_n[3],code[3],code_n[3],code[3],code_n[3]}
+C {lab_pin.sym} -480 1370 0 0 {name=l72 lab=vdda}
+C {lab_pin.sym} -480 1430 0 0 {name=l73 lab=b_p0[7:0]}
+C {lab_pin.sym} -480 1400 0 0 {name=l74 lab=vdda}
+T {NAND3 pull-up, stacked} -520 1445 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=ML0E[31:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l73 lab=code[0]}
-C {lab_pin.sym} 20 170 0 0 {name=l74 lab=tap[1:63:2]}
-C {lab_pin.sym} 20 230 0 0 {name=l75 lab=lower1[31:0]}
-C {lab_pin.sym} 20 200 0 0 {name=l76 lab=vdda}
-T {no DC current, wider adds tree C} -20 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 1520 0 0 {name=MBP02[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 1520 0 0 {name=l75 lab=code[3],code_n[3],code[3],code_n[3],code[3],code_n[3],code[3],code_n[3]}
+C {lab_pin.sym} -480 1490 0 0 {name=l76 lab=b_p0[7:0]}
+C {lab_pin.sym} -480 1550 0 0 {name=l77 lab=bsel_b[7:0]}
+C {lab_pin.sym} -480 1520 0 0 {name=l78 lab=vdda}
+T {same as MBP01} -520 1565 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 350 0 0 {name=ML0O[31:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 350 0 0 {name=l77 lab=code_n[0]}
-C {lab_pin.sym} 20 320 0 0 {name=l78 lab=idac,tap[2:62:2]}
-C {lab_pin.sym} 20 380 0 0 {name=l79 lab=lower1[31:0]}
-C {lab_pin.sym} 20 350 0 0 {name=l80 lab=vdda}
-T {no DC current, wider adds tree C} -20 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 1400 0 0 {name=MBP11[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -270 1400 0 0 {name=l79 lab=code[4],code[4],code_n[4],code_n[4],code[4],code[4],code_n[4],code_n[4]}
+C {lab_pin.sym} -230 1370 0 0 {name=l80 lab=vdda}
+C {lab_pin.sym} -230 1430 0 0 {name=l81 lab=b_p1[7:0]}
+C {lab_pin.sym} -230 1400 0 0 {name=l82 lab=vdda}
+T {NAND3 pull-up, stacked} -270 1445 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 200 0 0 {name=ML1E[15:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 200 0 0 {name=l81 lab=code[1]}
-C {lab_pin.sym} 270 170 0 0 {name=l82 lab=lower1[30:0:2]}
-C {lab_pin.sym} 270 230 0 0 {name=l83 lab=lower2[15:0]}
-C {lab_pin.sym} 270 200 0 0 {name=l84 lab=vdda}
-T {no DC current, wider adds tree C} 230 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 1520 0 0 {name=MBP12[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -270 1520 0 0 {name=l83 lab=code[4],code[4],code_n[4],code_n[4],code[4],code[4],code_n[4],code_n[4]}
+C {lab_pin.sym} -230 1490 0 0 {name=l84 lab=b_p1[7:0]}
+C {lab_pin.sym} -230 1550 0 0 {name=l85 lab=bsel_b[7:0]}
+C {lab_pin.sym} -230 1520 0 0 {name=l86 lab=vdda}
+T {same as MBP11} -270 1565 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 350 0 0 {name=ML1O[15:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 350 0 0 {name=l85 lab=code_n[1]}
-C {lab_pin.sym} 270 320 0 0 {name=l86 lab=lower1[31:1:2]}
-C {lab_pin.sym} 270 380 0 0 {name=l87 lab=lower2[15:0]}
-C {lab_pin.sym} 270 350 0 0 {name=l88 lab=vdda}
-T {no DC current, wider adds tree C} 230 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MBP21[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1400 0 0 {name=l87 lab=code[5],code[5],code[5],code[5],code_n[5],code_n[5],code_n[5],code_n[5]}
+C {lab_pin.sym} 20 1370 0 0 {name=l88 lab=vdda}
+C {lab_pin.sym} 20 1430 0 0 {name=l89 lab=b_p2[7:0]}
+C {lab_pin.sym} 20 1400 0 0 {name=l90 lab=vdda}
+T {NAND3 pull-up, stacked} -20 1445 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=ML2E[7:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 200 0 0 {name=l89 lab=code[2]}
-C {lab_pin.sym} 520 170 0 0 {name=l90 lab=lower2[14:0:2]}
-C {lab_pin.sym} 520 230 0 0 {name=l91 lab=lower3[7:0]}
-C {lab_pin.sym} 520 200 0 0 {name=l92 lab=vdda}
-T {no DC current, wider adds tree C} 480 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1520 0 0 {name=MBP22[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1520 0 0 {name=l91 lab=code[5],code[5],code[5],code[5],code_n[5],code_n[5],code_n[5],code_n[5]}
+C {lab_pin.sym} 20 1490 0 0 {name=l92 lab=b_p2[7:0]}
+C {lab_pin.sym} 20 1550 0 0 {name=l93 lab=bsel_b[7:0]}
+C {lab_pin.sym} 20 1520 0 0 {name=l94 lab=vdda}
+T {same as MBP21} -20 1565 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 350 0 0 {name=ML2O[7:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 350 0 0 {name=l93 lab=code_n[2]}
-C {lab_pin.sym} 520 320 0 0 {name=l94 lab=lower2[15:1:2]}
-C {lab_pin.sym} 520 380 0 0 {name=l95 lab=lower3[7:0]}
-C {lab_pin.sym} 520 350 0 0 {name=l96 lab=vdda}
-T {no DC current, wider adds tree C} 480 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1700 0 0 {name=MBN0[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -520 1700 0 0 {name=l95 lab=code[3],code_n[3],code[3],code_n[3],code[3],code_n[3],code[3],code_n[3]}
+C {lab_pin.sym} -480 1670 0 0 {name=l96 lab=bsel_b[7:0]}
+C {lab_pin.sym} -480 1730 0 0 {name=l97 lab=b_n0[7:0]}
+C {lab_pin.sym} -480 1700 0 0 {name=l98 lab=vssa}
+T {NAND3 stack, each input twice} -520 1745 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 200 0 0 {name=ML3E[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 200 0 0 {name=l97 lab=code[3]}
-C {lab_pin.sym} 770 170 0 0 {name=l98 lab=lower3[6:0:2]}
-C {lab_pin.sym} 770 230 0 0 {name=l99 lab=lower4[3:0]}
-C {lab_pin.sym} 770 200 0 0 {name=l100 lab=vdda}
-T {no DC current, wider adds tree C} 730 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 1700 0 0 {name=MBN1[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -270 1700 0 0 {name=l99 lab=code[3],code_n[3],code[3],code_n[3],code[3],code_n[3],code[3],code_n[3]}
+C {lab_pin.sym} -230 1670 0 0 {name=l100 lab=b_n0[7:0]}
+C {lab_pin.sym} -230 1730 0 0 {name=l101 lab=b_n1[7:0]}
+C {lab_pin.sym} -230 1700 0 0 {name=l102 lab=vssa}
+T {NAND3 stack, each input twice} -270 1745 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 350 0 0 {name=ML3O[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 350 0 0 {name=l101 lab=code_n[3]}
-C {lab_pin.sym} 770 320 0 0 {name=l102 lab=lower3[7:1:2]}
-C {lab_pin.sym} 770 380 0 0 {name=l103 lab=lower4[3:0]}
-C {lab_pin.sym} 770 350 0 0 {name=l104 lab=vdda}
-T {no DC current, wider adds tree C} 730 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MBN2[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1700 0 0 {name=l103 lab=code[4],code[4],code_n[4],code_n[4],code[4],code[4],code_n[4],code_n[4]}
+C {lab_pin.sym} 20 1670 0 0 {name=l104 lab=b_n1[7:0]}
+C {lab_pin.sym} 20 1730 0 0 {name=l105 lab=b_n2[7:0]}
+C {lab_pin.sym} 20 1700 0 0 {name=l106 lab=vssa}
+T {NAND3 stack, each input twice} -20 1745 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=ML4E[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 200 0 0 {name=l105 lab=code[4]}
-C {lab_pin.sym} 1020 170 0 0 {name=l106 lab=lower4[2:0:2]}
-C {lab_pin.sym} 1020 230 0 0 {name=l107 lab=lower5[1:0]}
-C {lab_pin.sym} 1020 200 0 0 {name=l108 lab=vdda}
-T {no DC current, wider adds tree C} 980 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1700 0 0 {name=MBN3[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 1700 0 0 {name=l107 lab=code[4],code[4],code_n[4],code_n[4],code[4],code[4],code_n[4],code_n[4]}
+C {lab_pin.sym} 270 1670 0 0 {name=l108 lab=b_n2[7:0]}
+C {lab_pin.sym} 270 1730 0 0 {name=l109 lab=b_n3[7:0]}
+C {lab_pin.sym} 270 1700 0 0 {name=l110 lab=vssa}
+T {NAND3 stack, each input twice} 230 1745 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 350 0 0 {name=ML4O[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 350 0 0 {name=l109 lab=code_n[4]}
-C {lab_pin.sym} 1020 320 0 0 {name=l110 lab=lower4[3:1:2]}
-C {lab_pin.sym} 1020 380 0 0 {name=l111 lab=lower5[1:0]}
-C {lab_pin.sym} 1020 350 0 0 {name=l112 lab=vdda}
-T {no DC current, wider adds tree C} 980 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1700 0 0 {name=MBN4[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1700 0 0 {name=l111 lab=code[5],code[5],code[5],code[5],code_n[5],code_n[5],code_n[5],code_n[5]}
+C {lab_pin.sym} 520 1670 0 0 {name=l112 lab=b_n3[7:0]}
+C {lab_pin.sym} 520 1730 0 0 {name=l113 lab=b_n4[7:0]}
+C {lab_pin.sym} 520 1700 0 0 {name=l114 lab=vssa}
+T {NAND3 stack, each input twice} 480 1745 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 200 0 0 {name=ML5E l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 200 0 0 {name=l113 lab=code[5]}
-C {lab_pin.sym} 1270 170 0 0 {name=l114 lab=lower5[0]}
-C {lab_pin.sym} 1270 230 0 0 {name=l115 lab=thn}
-C {lab_pin.sym} 1270 200 0 0 {name=l116 lab=vdda}
-T {no DC current, wider adds tree C} 1230 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1700 0 0 {name=MBN5[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 730 1700 0 0 {name=l115 lab=code[5],code[5],code[5],code[5],code_n[5],code_n[5],code_n[5],code_n[5]}
+C {lab_pin.sym} 770 1670 0 0 {name=l116 lab=b_n4[7:0]}
+C {lab_pin.sym} 770 1730 0 0 {name=l117 lab=vssa}
+C {lab_pin.sym} 770 1700 0 0 {name=l118 lab=vssa}
+T {NAND3 stack, each input twice} 730 1745 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 350 0 0 {name=ML5O l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 350 0 0 {name=l117 lab=code_n[5]}
-C {lab_pin.sym} 1270 320 0 0 {name=l118 lab=lower5[1]}
-C {lab_pin.sym} 1270 380 0 0 {name=l119 lab=thn}
-C {lab_pin.sym} 1270 350 0 0 {name=l120 lab=vdda}
-T {no DC current, wider adds tree C} 1230 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MUA[63:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -300 0 0 {name=l119 lab=asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0]}
+C {lab_pin.sym} 520 -330 0 0 {name=l120 lab=tap[126],tap[125],tap[124],tap[123],tap[122],tap[121],tap[120],tap[119],tap[118],tap[117],tap[116],tap[115],tap[114],tap[113],tap[112],tap[111],tap[110],tap[109],tap[108],tap[107],tap[106],tap[105],tap[104],tap[103],tap[102],tap[101],tap[100],tap[99],tap[98],tap[97],tap[96],tap[95],tap[94],tap[93],tap[92],tap[91],tap[90],tap[89],tap[88],tap[87],tap[86],tap[85],tap[84],tap[83],tap[82],tap[81],tap[80],tap[79],tap[78],tap[77],tap[76],tap[75],tap[74],tap[73],tap[72],tap[71],tap[70],tap[69],tap[68],tap[67],tap[66],tap[65],tap[64],tap[63]}
+C {lab_pin.sym} 520 -270 0 0 {name=l121 lab=gu[7],gu[7],gu[7],gu[7],gu[7],gu[7],gu[7],gu[7],gu[6],gu[6],gu[6],gu[6],gu[6],gu[6],gu[6],gu[6],gu[5],gu[5],gu[5],gu[5],gu[5],gu[5],gu[5],gu[5],gu[4],gu[4],gu[4],gu[4],gu[4],gu[4],gu[4],gu[4],gu[3],gu[3],gu[3],gu[3],gu[3],gu[3],gu[3],gu[3],gu[2],gu[2],gu[2],gu[2],gu[2],gu[2],gu[2],gu[2],gu[1],gu[1],gu[1],gu[1],gu[1],gu[1],gu[1],gu[1],gu[0],gu[0],gu[0],gu[0],gu[0],gu[0],gu[0],gu[0]}
+C {lab_pin.sym} 520 -300 0 0 {name=l122 lab=vdda}
+T {group switch, 1.7 kOhm, no DC current} 480 -255 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cpara.sym} 1450 275 0 0 {name=CTHN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1450 245 0 0 {name=l121 lab=thn}
-C {lab_pin.sym} 1450 305 0 0 {name=l122 lab=vssa}
-T {route to comparator} 1470 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MUB[7:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -300 0 0 {name=l123 lab=bsel_b[7:0]}
+C {lab_pin.sym} 820 -330 0 0 {name=l124 lab=gu[7:0]}
+C {lab_pin.sym} 820 -270 0 0 {name=l125 lab=thp}
+C {lab_pin.sym} 820 -300 0 0 {name=l126 lab=vdda}
+T {column switch, 0.9 kOhm} 780 -255 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=MLA[63:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 200 0 0 {name=l127 lab=asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0]}
+C {lab_pin.sym} 520 170 0 0 {name=l128 lab=idac,tap[1],tap[2],tap[3],tap[4],tap[5],tap[6],tap[7],tap[8],tap[9],tap[10],tap[11],tap[12],tap[13],tap[14],tap[15],tap[16],tap[17],tap[18],tap[19],tap[20],tap[21],tap[22],tap[23],tap[24],tap[25],tap[26],tap[27],tap[28],tap[29],tap[30],tap[31],tap[32],tap[33],tap[34],tap[35],tap[36],tap[37],tap[38],tap[39],tap[40],tap[41],tap[42],tap[43],tap[44],tap[45],tap[46],tap[47],tap[48],tap[49],tap[50],tap[51],tap[52],tap[53],tap[54],tap[55],tap[56],tap[57],tap[58],tap[59],tap[60],tap[61],tap[62],tap[63]}
+C {lab_pin.sym} 520 230 0 0 {name=l129 lab=gl[7],gl[7],gl[7],gl[7],gl[7],gl[7],gl[7],gl[7],gl[6],gl[6],gl[6],gl[6],gl[6],gl[6],gl[6],gl[6],gl[5],gl[5],gl[5],gl[5],gl[5],gl[5],gl[5],gl[5],gl[4],gl[4],gl[4],gl[4],gl[4],gl[4],gl[4],gl[4],gl[3],gl[3],gl[3],gl[3],gl[3],gl[3],gl[3],gl[3],gl[2],gl[2],gl[2],gl[2],gl[2],gl[2],gl[2],gl[2],gl[1],gl[1],gl[1],gl[1],gl[1],gl[1],gl[1],gl[1],gl[0],gl[0],gl[0],gl[0],gl[0],gl[0],gl[0],gl[0]}
+C {lab_pin.sym} 520 200 0 0 {name=l130 lab=vdda}
+T {as MUA} 480 245 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MLB[7:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 200 0 0 {name=l131 lab=bsel_b[7:0]}
+C {lab_pin.sym} 820 170 0 0 {name=l132 lab=gl[7:0]}
+C {lab_pin.sym} 820 230 0 0 {name=l133 lab=thn}
+C {lab_pin.sym} 820 200 0 0 {name=l134 lab=vdda}
+T {as MUB} 780 245 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1050 -225 0 0 {name=CTHP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1050 -255 0 0 {name=l135 lab=thp}
+C {lab_pin.sym} 1050 -195 0 0 {name=l136 lab=vssa}
+T {route to comparator} 1070 -240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1050 275 0 0 {name=CTHN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1050 245 0 0 {name=l137 lab=thn}
+C {lab_pin.sym} 1050 305 0 0 {name=l138 lab=vssa}
+T {route to comparator} 1070 260 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CD model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l139 lab=thp}
+C {lab_pin.sym} 1300 30 0 0 {name=l140 lab=thn}
+T {0.94 pF, comparator kick under 0.3 mV} 1320 -10 0 0 0.2 0.2 {}

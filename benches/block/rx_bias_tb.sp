@@ -12,6 +12,7 @@ Bias cell output currents, compliance and power-down leakage
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.2
+.option method=gear reltol=1e-4
 .include ../../build/netlist/rx_bias.spice
 
 * ============================================================================
@@ -43,9 +44,41 @@ Vcmpl     ib_cmpl  src_pin  0
 Vcmpu     ib_cmpu  src_pin  0
 
 * DAC sinks
-Vdac      dac_pin  0        0.85
+Vdac      dac_pin  0        0.75
 Vdacl     dac_pin  idac_l   0
 Vdacu     dac_pin  idac_u   0
+
+* ============================================================================
+* Wake-up from bias_en, second cell with loads
+* ============================================================================
+
+* bias_en rises at 20 ns with a 100 ps edge through 50 Ohm. Each output feeds
+* the diode its block presents, through a zero-volt source that reads it.
+Vwen      wen_src  0        pulse(0 {vdd} 20n 100p 100p 10u 20u)
+Rwen      wen_src  wen      50
+Iwref     0        wiref    10u
+Rwref     wiref    0        1meg
+
+X2 wiref wen wtia wpa1 wpa2 woff wcmpl wcmpu wdacl wdacu vdda 0 rx_bias
+
+Vwtia     wtia_l   wtia     0
+XLwtia    wtia_l   wtia_l   vdda  vdda  sg13_lv_pmos  w=20u   l=0.5u  ng=4  m=1
+Vwpa1     wpa1     wpa1_l   0
+XLwpa1    wpa1_l   wpa1_l   0     0     sg13_lv_nmos  w=3.2u  l=0.5u  ng=1  m=1
+Vwpa2     wpa2     wpa2_l   0
+XLwpa2    wpa2_l   wpa2_l   0     0     sg13_lv_nmos  w=3.2u  l=0.5u  ng=1  m=1
+Vwoff     woff     woff_l   0
+XLwoff    woff_l   woff_l   0     0     sg13_lv_nmos  w=2u    l=0.5u  ng=1  m=1
+Vwcmpl    wcmpl    wcmpl_l  0
+XLwcmpl   wcmpl_l  wcmpl_l  0     0     sg13_lv_nmos  w=2u    l=0.5u  ng=1  m=1
+Vwcmpu    wcmpu    wcmpu_l  0
+XLwcmpu   wcmpu_l  wcmpu_l  0     0     sg13_lv_nmos  w=2u    l=0.5u  ng=1  m=1
+
+* DAC strings, 15 kOhm from vdda to the sink pin at its working voltage
+Vwdacl    wdacl_l  wdacl    0
+RLwdacl   vdda     wdacl_l  15k
+Vwdacu    wdacu_l  wdacu    0
+RLwdacu   vdda     wdacu_l  15k
 
 .control
 set num_threads=1
@@ -86,6 +119,49 @@ let leak_vdda_na = -i(vdd)*1e9
 let leak_tia_na  = i(vtia)*1e9
 let leak_dac_na  = (i(vdacl) + i(vdacu))*1e9
 print leak_vdda_na leak_tia_na leak_dac_na
+* ----------------------------------------------------------------------------
+* Settling of every output after bias_en
+* ----------------------------------------------------------------------------
+
+* Each figure is the last time the current lies outside 1 % of its value at
+* 300 ns, from bias_en at 20.05 ns.
+save i(vwtia) i(vwpa1) i(vwpa2) i(vwoff) i(vwcmpl) i(vwcmpu) i(vwdacl) i(vwdacu)
+tran 0.1n 300n 0 0.1n
+let start = 20.05e-9
+let current = i(vwtia)
+let outside = abs(current - current[length(current) - 1]) gt 0.01 * abs(current[length(current) - 1])
+let settle_tia_ns = (vecmax(time * outside) - start) * 1e9
+let current = i(vwpa1)
+let outside = abs(current - current[length(current) - 1]) gt 0.01 * abs(current[length(current) - 1])
+let settle_pa1_ns = (vecmax(time * outside) - start) * 1e9
+let current = i(vwpa2)
+let outside = abs(current - current[length(current) - 1]) gt 0.01 * abs(current[length(current) - 1])
+let settle_pa2_ns = (vecmax(time * outside) - start) * 1e9
+let current = i(vwoff)
+let outside = abs(current - current[length(current) - 1]) gt 0.01 * abs(current[length(current) - 1])
+let settle_off_ns = (vecmax(time * outside) - start) * 1e9
+let current = i(vwcmpl)
+let outside = abs(current - current[length(current) - 1]) gt 0.01 * abs(current[length(current) - 1])
+let settle_cmpl_ns = (vecmax(time * outside) - start) * 1e9
+let current = i(vwcmpu)
+let outside = abs(current - current[length(current) - 1]) gt 0.01 * abs(current[length(current) - 1])
+let settle_cmpu_ns = (vecmax(time * outside) - start) * 1e9
+let current = i(vwdacl)
+let outside = abs(current - current[length(current) - 1]) gt 0.01 * abs(current[length(current) - 1])
+let settle_dacl_ns = (vecmax(time * outside) - start) * 1e9
+let current = i(vwdacu)
+let outside = abs(current - current[length(current) - 1]) gt 0.01 * abs(current[length(current) - 1])
+let settle_dacu_ns = (vecmax(time * outside) - start) * 1e9
+let settle_worst_ns = vecmax(vector(8) * 0 + settle_tia_ns)
+let settle_worst_ns = max(settle_worst_ns, settle_pa1_ns)
+let settle_worst_ns = max(settle_worst_ns, settle_pa2_ns)
+let settle_worst_ns = max(settle_worst_ns, settle_off_ns)
+let settle_worst_ns = max(settle_worst_ns, settle_cmpl_ns)
+let settle_worst_ns = max(settle_worst_ns, settle_cmpu_ns)
+let settle_worst_ns = max(settle_worst_ns, settle_dacl_ns)
+let settle_worst_ns = max(settle_worst_ns, settle_dacu_ns)
+print settle_tia_ns settle_pa1_ns settle_pa2_ns settle_off_ns
+print settle_cmpl_ns settle_cmpu_ns settle_dacl_ns settle_dacu_ns settle_worst_ns
 .endc
 
 .end

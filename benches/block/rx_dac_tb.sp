@@ -20,17 +20,55 @@ rx_dac code sweep
 * ----------------------------------------------------------------------------
 
 .include ../../build/netlist/rx_dac.spice
+.include ../../build/netlist/rx_bias.spice
+.include ../../build/netlist/rx_comparator.spice
 
 Xdac code[5] code[4] code[3] code[2] code[1] code[0] thp thn idac vdda 0 rx_dac
 
 * supplies and bias
 Vvdda  vdda  0  {vdd}
 Vvddd  vddd  0  {vddd}
-Iidac  idac  0  5u
+Iidac  idac  0  20u
 
 * comparator threshold pair
 Cthp   thp   0  100f
 Cthn   thn   0  100f
+
+* ----------------------------------------------------------------------------
+* Wake-up and kick, both DACs with the bias cell and comparators
+* ----------------------------------------------------------------------------
+
+* On supplies of their own, so that the code sweep checks its own current.
+* bias_en rises at 20 ns and amp_en 38 ns later, as the sequencer does at the
+* default counts. The comparator inputs sit at the chain common mode behind
+* 330 Ohm (the stage 2 load) and step by 500 mV differentially at 260 ns.
+Vtdda  tvdda  0  {vdd}
+Vtddd  tvddd  0  {vddd}
+Vben   ben_src  0  pulse(0 {vddd} 20n 100p 100p 10u 20u)
+Rben   ben_src  ben  50
+Vaen   aen_src  0  pulse(0 {vddd} 58n 100p 100p 10u 20u)
+Raen   aen_src  aen  50
+Itref  0  tiref  10u
+Rtref  tiref  0  1meg
+
+Xtbias tiref ben ttia tpa1 tpa2 toff tcmpl tcmpu tdacl tdacu tvdda 0 rx_bias
+XLttia  ttia  ttia  tvdda  tvdda  sg13_lv_pmos  w=20u   l=0.5u  ng=4  m=1
+XLtpa1  tpa1  tpa1  0      0      sg13_lv_nmos  w=3.2u  l=0.5u  ng=1  m=1
+XLtpa2  tpa2  tpa2  0      0      sg13_lv_nmos  w=3.2u  l=0.5u  ng=1  m=1
+XLtoff  toff  toff  0      0      sg13_lv_nmos  w=2u    l=0.5u  ng=1  m=1
+
+* lower DAC at code 9, upper at code 30
+Xtdacl 0 0 tvddd 0 0 tvddd tthlp tthln tdacl tvdda 0 rx_dac
+Xtdacu 0 tvddd tvddd tvddd tvddd 0 tthup tthun tdacu tvdda 0 rx_dac
+Xtcmpl vip vin tthlp tthln tcompl tcmpl aen tvdda 0 tvddd 0 rx_comparator
+Xtcmpu vip vin tthup tthun tcompu tcmpu aen tvdda 0 tvddd 0 rx_comparator
+
+Vchain chain  0  {vdd - 0.30}
+Vstep  step   0  pwl(0 0 260n 0 261.5n 0.25)
+Evip   chainp chain  step  0  1
+Evin   chainn chain  step  0  -1
+Rvip   chainp vip  330
+Rvin   chainn vin  330
 
 * code bits, set from the control loop
 Vcode5 code[5] 0 0
@@ -81,7 +119,7 @@ dowhile code < 64
   set point = $curplot
   setplot $results
   let solved = 0
-  let solved = abs({$point}.vvdda#branch + 5e-6) lt 50e-9
+  let solved = abs({$point}.vvdda#branch + 20e-6) lt 50e-9
   let failures = failures + 1 - solved
   let difference[code] = {$point}.thp - {$point}.thn
   let centre[code]     = ({$point}.thp + {$point}.thn) / 2
@@ -142,6 +180,39 @@ print lsb_mv lsb_error_pct span_mv offset_mv code9_mv
 print inl_lsb dnl_lsb monotonic
 print centre_v centre_error_mv centre_spread_mv
 print powerdown_code0_na powerdown_code63_na
+
+* ----------------------------------------------------------------------------
+* Wake-up settling and kick of the code 9 output
+* ----------------------------------------------------------------------------
+
+* wake_settle_ns is the last time the output lies 0.3 mV or more from its
+* value at 255 ns, from bias_en at 20.05 ns, and wake_settle_bias_ns the same
+* before amp_en rises. enable_kick_mv is the largest error after amp_en,
+* when the comparator input pairs draw their channel charge. kick_peak_mv is
+* the largest move after the step starts, kick_3ns_mv the move 3 ns after it
+* ends.
+save v(tthlp) v(tthln)
+tran 0.1n 275n 0 0.1n
+let thl = v(tthlp) - v(tthln)
+meas tran final_v   find thl at=255n
+meas tran before_v  find thl at=259.9n
+meas tran at40_v    find thl at=60.05n
+meas tran after3_v  find thl at=264.5n
+meas tran kick_max  max thl from=260n to=275n
+meas tran kick_min  min thl from=260n to=275n
+let wake_outside    = (abs(thl - final_v) ge 0.3e-3) * (time le 255e-9)
+let wake_settle_ns  = (vecmax(time * wake_outside) - 20.05e-9) * 1e9
+let wake_error40_mv = 1000 * (at40_v - final_v)
+let bias_outside    = wake_outside * (time lt 58e-9)
+let wake_settle_bias_ns = (vecmax(time * bias_outside) - 20.05e-9) * 1e9
+let enable_error    = abs(thl - final_v) * (time ge 58e-9) * (time le 255e-9)
+let enable_kick_mv  = 1000 * vecmax(enable_error)
+let kick_peak_mv    = 1000 * max(kick_max - before_v, before_v - kick_min)
+let kick_3ns_mv     = 1000 * (after3_v - before_v)
+let code9_wake_mv   = 1000 * final_v
+
+print code9_wake_mv wake_settle_ns wake_settle_bias_ns wake_error40_mv enable_kick_mv
+print kick_peak_mv kick_3ns_mv
 .endc
 
 .end
