@@ -153,3 +153,75 @@ The walk row records its attempts here.
   a slow crossing against 0.53 ns on a fast one (comparator block bench).
   The comparator's first stage has a gain near 1.1, so the next lever is
   more first-stage gain.
+
+15. Bias and threshold wake-up
+------------------------------
+
+The bias cell drew almost nothing for 25 ns after bias_en, and its outputs
+took about 110 ns to come within 1 % (rx_bias_tb, tt). Three causes were
+found. The start-up pull-up (two 0.5u/10u PMOS) was coupled below ground
+by the falling bias_en_b and needed about 25 ns to lift the start node. The
+40u/2u mirror PMOS put about 5 pF on core_p. The reference side (iref,
+ref_p, vcasn, vcasd) slewed from its power-down clamps on the 10 uA of iref
+alone. Shortening the mirrors to L 1 um first left the reference mirrors in
+triode, because vcasp then sat only 0.15 V below their sources, so MPB was
+made weaker to lower vcasp.
+
+The mirrors are now at L 1 um with a quarter of the gate area, the start-up
+pull-up is 0.5u/2u, MPB carries the full core current, and the reference
+diode carries 20 uA. A one-shot from bias_en (an rppd and MIM delay, about
+10 ns at tt and 13 ns at ss) pushes about 50 uA into the iref diode, so
+every mirror fed from iref slews at several times its own current. The DAC
+sinks are held off during the pulse, because a DAC string fed with that
+overshoot undershot its common mode by 100 mV. Every output is within 1 %
+of its final current 26 to 40 ns after bias_en (rx_bias_tb, all five
+corners), and the constant-gm core starts 4 to 8 ns after bias_en
+(startup).
+
+The threshold outputs sat behind six series switches of 0.5u/0.13u, about
+6.6 kOhm each, and a string whose taps saw 63 kOhm to vdda. They settled in
+about 145 ns at tt, and a 500 mV step at the comparator inputs moved the
+code 9 threshold by 2.8 mV with a time constant near 8 ns. The DAC now
+runs at 20 uA with a quarter of the unit resistance, each output reaches its
+tap through two switches selected by predecoded code bits, and a MIM
+capacitor across the outputs takes the coupled charge.
+
+The table below gives the latest time at which any bias output lies outside
+1 % of its final current, from the schematic (rx_bias_tb at each corner).
+
+=========  ==============  ===================
+Corner     Settled (ns)    Slowest output
+=========  ==============  ===================
+tt         31.2            ib_off, ib_cmpl/u
+ss_cold    34.3            ib_off, ib_cmpl/u
+ss_hot     39.8            ib_off, ib_cmpl/u
+ff_cold    25.9            ib_tia, ib_off
+ff_hot     37.0            ib_tia
+=========  ==============  ===================
+
+The code 9 threshold of the lower DAC comes within 0.3 mV of its final
+value before amp_en rises, 38 ns after bias_en. The comparator input pairs
+then draw their channel charge from both outputs, and the common mode sags
+by about 40 mV for 20 ns. The two outputs see unequal resistance to vdda
+(the upper tap is 18 units nearer at code 9), so part of that sag appears
+across them. The step figures below are for a 0 to 500 mV differential
+step of 1.5 ns at the comparator inputs, from the schematic (rx_dac_tb).
+
+=========  =============  ==========  ==========  ==========  ==========
+Corner     Before amp_en  At 40 ns    Enable      Step peak   Step, 3 ns
+           (ns)           (mV)        kick (mV)   (mV)        (mV)
+=========  =============  ==========  ==========  ==========  ==========
+tt         28.8           -0.15       1.57        0.26        0.20
+ss_cold    not settled    -2.36       2.56        0.34        -0.25
+ss_hot     not settled    -1.33       1.46        0.21        -0.12
+ff_cold    36.8           0.22        1.70        0.83        0.48
+ff_hot     not settled    1.16        1.77        1.63        1.06
+=========  =============  ==========  ==========  ==========  ==========
+
+The 0.3 mV settling within 40 ns of bias_en and the 0.1 mV recovery within
+3 ns of the step are therefore not met. Both are limited by charge that the
+comparator input pairs draw from the outputs, about 0.3 fC on a step at tt
+and about 1.7 fC at ff_hot, against 6 kOhm of differential path and 0.94 pF
+across the outputs. A larger capacitor lowers the step peak but slows the
+wake-up in the same ratio, so the next lever is less charge from the
+comparator threshold pair.
