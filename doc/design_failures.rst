@@ -218,8 +218,11 @@ ff_cold    36.8           0.22        1.70        0.83        0.48
 ff_hot     not settled    1.16        1.77        1.63        1.06
 =========  =============  ==========  ==========  ==========  ==========
 
-The 0.3 mV settling within 40 ns of bias_en and the 0.1 mV recovery within
-3 ns of the step are therefore not met. Both are limited by charge that the
+At ss_hot the code 9 output is still 1.4 mV low just before amp_en, with
+its common mode 18 mV high, because the string only receives its current
+when the one-shot ends (13 ns at ss) and then charges the comparator gates
+through 15 kOhm. The 0.3 mV settling within 40 ns of bias_en and the 0.1 mV
+recovery within 3 ns of the step are therefore not met. Both are limited by charge that the
 comparator input pairs draw from the outputs, about 0.3 fC on a step at tt
 and about 1.7 fC at ff_hot, against 6 kOhm of differential path and 0.94 pF
 across the outputs. A larger capacitor lowers the step peak but slows the
