@@ -228,3 +228,8 @@ and about 1.7 fC at ff_hot, against 6 kOhm of differential path and 0.94 pF
 across the outputs. A larger capacitor lowers the step peak but slows the
 wake-up in the same ratio, so the next lever is less charge from the
 comparator threshold pair.
+
+With these blocks the whole macro wakes in 292.8 ns at ss_hot with 38 mV of
+chain offset, against 323 ns before, with 1.83 mV of settling error and no
+masked edge (wakeup, schematic). At tt the function bench passes with ready
+262.6 ns after pd release (function, schematic).
