@@ -9,8 +9,8 @@
 * 1 TOhm on every node settles the floating switch-tree nodes.
 .option sparse rshunt=1e12
 
-* A DC sweep up and one back down through the trip point; the mean of the
-* two trips is the threshold.
+* One DC path up and back down through both trips; the mean of the two
+* trips is the threshold.
 .param code=9
 
 xsup  vdda vssa vddd vssd board_supplies
@@ -29,13 +29,24 @@ xlcmu ib_cmpu ib_cmpu vssa vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xldac vdda idac_u vssa rppd w=2u l=300u m=1 b=0
 
 * chain output: 200 Ohm a side and the chain's load, common mode at vdda - 0.3 V
-vdiff vd 0 dc 0
+bdiff vd 0 v = v(sweep) < 1 ? v(p0) + (v(p1) - v(p0)) * v(sweep)
++ : v(sweep) < 2 ? v(p1) + (v(p2) - v(p1)) * (v(sweep) - 1)
++ : v(sweep) < 3 ? v(p2) + (v(p3) - v(p2)) * (v(sweep) - 2)
++ : v(p3) + (v(p4) - v(p3)) * (v(sweep) - 3)
 bsrc_p sp 0 v = {vdd-0.3} + v(vd)/2
 bsrc_n sn 0 v = {vdd-0.3} - v(vd)/2
 rsrc_p sp vip 200
 rsrc_n sn vin 200
 cload_p vip 0 0.3p
 cload_n vin 0 0.3p
+
+* corners of the input path, one segment for each unit of the sweep
+vsweep sweep 0 dc 0
+vp0 p0 0 dc 8m
+vp1 p1 0 dc 28m
+vp2 p2 0 dc 48m
+vp3 p3 0 dc 28m
+vp4 p4 0 dc 8m
 
 * comparator load
 xload1 ld1 out vddd vssd sg13g2_dlygate4sd1_1
@@ -45,34 +56,33 @@ cwire out 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) v(vd)
 
-* Code 9 is found by coarse sweeps and then swept finely across both trips.
-* A trip outside the coarse sweep ends the run, so its tables are missing
-* and the post script fails. A sweep starts outside the hysteresis band,
-* where the state is unique, and the band keeps it on its branch.
-dc vdiff 8m 48m 0.5m
-meas dc coarse_up when v(out)=0.6 rise=1
-if (coarse_up < 8e-3) | (coarse_up > 48e-3)
-  echo "threshold: no rising trip inside the coarse sweep"
+* Every DC sweep begins with an operating point that costs more than the
+* sweep itself, so each sweep runs up and back down in one pass: the path
+* p0 .. p4 is a function of the swept source. It starts below the falling
+* trip, where the state is unique, and the band keeps it on its branch.
+dc vsweep 0 4 0.05
+meas dc coarse_up find v(vd) when v(out)=0.6 rise=1
+meas dc coarse_down find v(vd) when v(out)=0.6 fall=1
+if (coarse_up < 9e-3) | (coarse_up > 47e-3) | (coarse_down < 9e-3) | (coarse_down > 47e-3)
+  echo "threshold: a trip lies outside the coarse sweep"
   quit
 end
-set coarse_up = "$&coarse_up"
-dc vdiff 48m 8m -0.5m
-meas dc coarse_down when v(out)=0.6 fall=1
-if (coarse_down < 8e-3) | (coarse_down > 48e-3)
-  echo "threshold: no falling trip inside the coarse sweep"
-  quit
-end
-set coarse_down = "$&coarse_down"
-let low = $coarse_down - 1e-3
-let high = $coarse_up + 1e-3
-set low = "$&low"
-set high = "$&high"
-dc vdiff $low $high 0.1m
-wrdata threshold_9_up.txt v(out)
-dc vdiff $high $low -0.1m
-wrdata threshold_9_down.txt v(out)
+
+* fine path: up through the rising trip, back down through the falling one
+let low = coarse_down - 1.5e-3
+let below = coarse_up - 1.5e-3
+let above = coarse_up + 1.5e-3
+let high = coarse_down + 1.5e-3
+alter vp0 dc = low
+alter vp1 dc = below
+alter vp2 dc = above
+alter vp3 dc = high
+alter vp4 dc = low
+dc vsweep 0 4 0.05
+setscale vd
+wrdata threshold_9.txt v(out)
 .endc
 
 .end
