@@ -57,25 +57,25 @@ T {0.34 pF, holds ib when the tails switch} 1290 250 0 0 0.2 0.2 {}
 L 4 0 400 2000 400 {}
 T {Summing preamplifier} 0 410 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 0 {name=M1A l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 510 0 1 {name=l23 lab=xn}
+C {lab_pin.sym} 120 510 0 1 {name=l23 lab=cn}
 C {lab_pin.sym} 80 540 0 0 {name=l24 lab=vip}
 C {lab_pin.sym} 120 570 0 1 {name=l25 lab=s1a}
 C {lab_pin.sym} 120 540 0 1 {name=l26 lab=vssa}
 T {24 um2, 0.8 mV sigma Vt} 40 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 540 0 0 {name=M1B l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 510 0 1 {name=l27 lab=xp}
+C {lab_pin.sym} 370 510 0 1 {name=l27 lab=cp}
 C {lab_pin.sym} 330 540 0 0 {name=l28 lab=vin}
 C {lab_pin.sym} 370 570 0 1 {name=l29 lab=s1b}
 C {lab_pin.sym} 370 540 0 1 {name=l30 lab=vssa}
 T {24 um2, 0.8 mV sigma Vt} 290 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 540 0 0 {name=M2A l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 510 0 1 {name=l31 lab=xp}
+C {lab_pin.sym} 620 510 0 1 {name=l31 lab=cp}
 C {lab_pin.sym} 580 540 0 0 {name=l32 lab=thp}
 C {lab_pin.sym} 620 570 0 1 {name=l33 lab=s2a}
 C {lab_pin.sym} 620 540 0 1 {name=l34 lab=vssa}
 T {copy of M1A, trip at vt} 540 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 540 0 0 {name=M2B l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 870 510 0 1 {name=l35 lab=xn}
+C {lab_pin.sym} 870 510 0 1 {name=l35 lab=cn}
 C {lab_pin.sym} 830 540 0 0 {name=l36 lab=thn}
 C {lab_pin.sym} 870 570 0 1 {name=l37 lab=s2b}
 C {lab_pin.sym} 870 540 0 1 {name=l38 lab=vssa}
@@ -170,131 +170,161 @@ C {lab_pin.sym} 1330 1040 0 0 {name=l90 lab=en}
 C {lab_pin.sym} 1370 1070 0 1 {name=l91 lab=vssa}
 C {lab_pin.sym} 1370 1040 0 1 {name=l92 lab=vssa}
 T {same density as MBS} 1290 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1290 0 0 {name=MCN l=0.3u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1260 0 1 {name=l93 lab=xn}
+C {lab_pin.sym} 80 1290 0 0 {name=l94 lab=vcas}
+C {lab_pin.sym} 120 1320 0 1 {name=l95 lab=cn}
+C {lab_pin.sym} 120 1290 0 1 {name=l96 lab=vssa}
+T {cascode, low Vt at 0.3 um} 40 1335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 1290 0 0 {name=MCP l=0.3u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 370 1260 0 1 {name=l97 lab=xp}
+C {lab_pin.sym} 330 1290 0 0 {name=l98 lab=vcas}
+C {lab_pin.sym} 370 1320 0 1 {name=l99 lab=cp}
+C {lab_pin.sym} 370 1290 0 1 {name=l100 lab=vssa}
+T {cascode, low Vt at 0.3 um} 290 1335 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 1290 0 0 {name=RCAS w=1e-6 l=5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 1260 0 1 {name=l101 lab=vdda}
+C {lab_pin.sym} 620 1320 0 1 {name=l102 lab=vcas}
+T {1.3 kOhm, vcas 26 mV below vdda} 540 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 1290 0 0 {name=MCAS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 1260 0 1 {name=l103 lab=vcas}
+C {lab_pin.sym} 830 1290 0 0 {name=l104 lab=ib}
+C {lab_pin.sym} 870 1320 0 1 {name=l105 lab=tcs}
+C {lab_pin.sym} 870 1290 0 1 {name=l106 lab=vssa}
+T {20 uA, 1 unit} 790 1335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1290 0 0 {name=MSC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1260 0 1 {name=l107 lab=tcs}
+C {lab_pin.sym} 1080 1290 0 0 {name=l108 lab=en}
+C {lab_pin.sym} 1120 1320 0 1 {name=l109 lab=vssa}
+C {lab_pin.sym} 1120 1290 0 1 {name=l110 lab=vssa}
+T {same density as MBS} 1040 1335 0 0 0.2 0.2 {}
 T {MPN and MPP carry most of the tail current, so the
-loads can set a gain near 4 with 0.35 V of drop.
+loads set a gain near 5 with 0.35 V of drop.
 RBN and RBP cut the bleeder mismatch, which
-would otherwise dominate the offset.} 1300 1100 0 0 0.2 0.2 {}
-L 4 0 1260 2000 1260 {}
-T {Latch} 0 1270 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=M3A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1370 0 1 {name=l93 lab=ya}
-C {lab_pin.sym} 80 1400 0 0 {name=l94 lab=xp}
-C {lab_pin.sym} 120 1430 0 1 {name=l95 lab=t3}
-C {lab_pin.sym} 120 1400 0 1 {name=l96 lab=vssa}
-T {2 um2, behind a gain of 4} 40 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 1400 0 0 {name=M3B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 1370 0 1 {name=l97 lab=yb}
-C {lab_pin.sym} 330 1400 0 0 {name=l98 lab=xn}
-C {lab_pin.sym} 370 1430 0 1 {name=l99 lab=t3}
-C {lab_pin.sym} 370 1400 0 1 {name=l100 lab=vssa}
-T {2 um2, behind a gain of 4} 290 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MT3 l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l101 lab=t3}
-C {lab_pin.sym} 580 1400 0 0 {name=l102 lab=ib}
-C {lab_pin.sym} 620 1430 0 1 {name=l103 lab=t3s}
-C {lab_pin.sym} 620 1400 0 1 {name=l104 lab=vssa}
-T {100 uA, 5 units} 540 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 1400 0 0 {name=MS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 870 1370 0 1 {name=l105 lab=t3s}
-C {lab_pin.sym} 830 1400 0 0 {name=l106 lab=en}
-C {lab_pin.sym} 870 1430 0 1 {name=l107 lab=vssa}
-C {lab_pin.sym} 870 1400 0 1 {name=l108 lab=vssa}
-T {same density as MS1} 790 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1400 0 0 {name=MUA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1370 0 1 {name=l109 lab=vdda}
-C {lab_pin.sym} 1080 1400 0 0 {name=l110 lab=en}
-C {lab_pin.sym} 1120 1430 0 1 {name=l111 lab=ya}
-C {lab_pin.sym} 1120 1400 0 1 {name=l112 lab=vdda}
-T {holds ya high in power-down} 1040 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1400 0 0 {name=MUB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1370 1370 0 1 {name=l113 lab=vdda}
-C {lab_pin.sym} 1330 1400 0 0 {name=l114 lab=en}
-C {lab_pin.sym} 1370 1430 0 1 {name=l115 lab=yb}
-C {lab_pin.sym} 1370 1400 0 1 {name=l116 lab=vdda}
-T {holds yb high in power-down} 1290 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1650 0 0 {name=MDA l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1620 0 1 {name=l117 lab=vdda}
-C {lab_pin.sym} 80 1650 0 0 {name=l118 lab=ya}
-C {lab_pin.sym} 120 1680 0 1 {name=l119 lab=ya}
-C {lab_pin.sym} 120 1650 0 1 {name=l120 lab=vdda}
-T {diode load} 40 1695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 1650 0 0 {name=MDB l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 370 1620 0 1 {name=l121 lab=vdda}
-C {lab_pin.sym} 330 1650 0 0 {name=l122 lab=yb}
-C {lab_pin.sym} 370 1680 0 1 {name=l123 lab=yb}
-C {lab_pin.sym} 370 1650 0 1 {name=l124 lab=vdda}
-T {diode load} 290 1695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1650 0 0 {name=MXA l=0.5u w=6.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1620 0 1 {name=l125 lab=vdda}
-C {lab_pin.sym} 580 1650 0 0 {name=l126 lab=yb}
-C {lab_pin.sym} 620 1680 0 1 {name=l127 lab=ya}
-C {lab_pin.sym} 620 1650 0 1 {name=l128 lab=vdda}
-T {1.6 x MDA, sets the hysteresis} 540 1695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 1650 0 0 {name=MXB l=0.5u w=6.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 870 1620 0 1 {name=l129 lab=vdda}
-C {lab_pin.sym} 830 1650 0 0 {name=l130 lab=ya}
-C {lab_pin.sym} 870 1680 0 1 {name=l131 lab=yb}
-C {lab_pin.sym} 870 1650 0 1 {name=l132 lab=vdda}
-T {1.6 x MDA, sets the hysteresis} 790 1695 0 0 0.2 0.2 {}
-L 4 0 1860 2000 1860 {}
-T {Output stage} 0 1870 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=MH l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1970 0 1 {name=l133 lab=vdda}
-C {lab_pin.sym} 80 2000 0 0 {name=l134 lab=enb}
-C {lab_pin.sym} 120 2030 0 1 {name=l135 lab=vh}
-C {lab_pin.sym} 120 2000 0 1 {name=l136 lab=vdda}
-T {second off device in power-down} 40 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 2000 0 0 {name=MOA l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 370 1970 0 1 {name=l137 lab=vh}
-C {lab_pin.sym} 330 2000 0 0 {name=l138 lab=yb}
-C {lab_pin.sym} 370 2030 0 1 {name=l139 lab=zq}
-C {lab_pin.sym} 370 2000 0 1 {name=l140 lab=vdda}
-T {copy of MDB} 290 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=MOB l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1970 0 1 {name=l141 lab=vh}
-C {lab_pin.sym} 580 2000 0 0 {name=l142 lab=ya}
-C {lab_pin.sym} 620 2030 0 1 {name=l143 lab=s4}
-C {lab_pin.sym} 620 2000 0 1 {name=l144 lab=vdda}
-T {copy of MDA} 540 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 2000 0 0 {name=P5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 870 1970 0 1 {name=l145 lab=vddd}
-C {lab_pin.sym} 830 2000 0 0 {name=l146 lab=s4}
-C {lab_pin.sym} 870 2030 0 1 {name=l147 lab=s5}
-C {lab_pin.sym} 870 2000 0 1 {name=l148 lab=vddd}
-T {small, light load on s4} 790 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2000 0 0 {name=PO l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1970 0 1 {name=l149 lab=vddd}
-C {lab_pin.sym} 1080 2000 0 0 {name=l150 lab=s5}
-C {lab_pin.sym} 1120 2030 0 1 {name=l151 lab=out}
-C {lab_pin.sym} 1120 2000 0 1 {name=l152 lab=vddd}
-T {drives two gates and 20 fF} 1040 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2250 0 0 {name=MD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2220 0 1 {name=l153 lab=s4}
-C {lab_pin.sym} 80 2250 0 0 {name=l154 lab=enb}
-C {lab_pin.sym} 120 2280 0 1 {name=l155 lab=vssa}
-C {lab_pin.sym} 120 2250 0 1 {name=l156 lab=vssa}
-T {holds s4 low in power-down} 40 2295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 2250 0 0 {name=MNA l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 2220 0 1 {name=l157 lab=zq}
-C {lab_pin.sym} 330 2250 0 0 {name=l158 lab=zq}
-C {lab_pin.sym} 370 2280 0 1 {name=l159 lab=vssa}
-C {lab_pin.sym} 370 2250 0 1 {name=l160 lab=vssa}
-T {mirror diode} 290 2295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2250 0 0 {name=MNB l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2220 0 1 {name=l161 lab=s4}
-C {lab_pin.sym} 580 2250 0 0 {name=l162 lab=zq}
-C {lab_pin.sym} 620 2280 0 1 {name=l163 lab=vssa}
-C {lab_pin.sym} 620 2250 0 1 {name=l164 lab=vssa}
-T {copy of MNA} 540 2295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 2250 0 0 {name=N5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 870 2220 0 1 {name=l165 lab=s5}
-C {lab_pin.sym} 830 2250 0 0 {name=l166 lab=s4}
-C {lab_pin.sym} 870 2280 0 1 {name=l167 lab=vssd}
-C {lab_pin.sym} 870 2250 0 1 {name=l168 lab=vssd}
-T {small, light load on s4} 790 2295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2250 0 0 {name=NO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 2220 0 1 {name=l169 lab=out}
-C {lab_pin.sym} 1080 2250 0 0 {name=l170 lab=s5}
-C {lab_pin.sym} 1120 2280 0 1 {name=l171 lab=vssd}
-C {lab_pin.sym} 1120 2250 0 1 {name=l172 lab=vssd}
-T {drives two gates and 20 fF} 1040 2295 0 0 0.2 0.2 {}
+would otherwise dominate the offset. The
+cascodes keep the input drains, and with them
+the threshold lines, off the load swing.} 1300 1350 0 0 0.2 0.2 {}
+L 4 0 1560 2000 1560 {}
+T {Latch} 0 1570 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1700 0 0 {name=M3A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1670 0 1 {name=l111 lab=ya}
+C {lab_pin.sym} 80 1700 0 0 {name=l112 lab=xp}
+C {lab_pin.sym} 120 1730 0 1 {name=l113 lab=t3}
+C {lab_pin.sym} 120 1700 0 1 {name=l114 lab=vssa}
+T {2 um2, behind a gain of 5} 40 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 1700 0 0 {name=M3B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 370 1670 0 1 {name=l115 lab=yb}
+C {lab_pin.sym} 330 1700 0 0 {name=l116 lab=xn}
+C {lab_pin.sym} 370 1730 0 1 {name=l117 lab=t3}
+C {lab_pin.sym} 370 1700 0 1 {name=l118 lab=vssa}
+T {2 um2, behind a gain of 5} 290 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1700 0 0 {name=MT3 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1670 0 1 {name=l119 lab=t3}
+C {lab_pin.sym} 580 1700 0 0 {name=l120 lab=ib}
+C {lab_pin.sym} 620 1730 0 1 {name=l121 lab=t3s}
+C {lab_pin.sym} 620 1700 0 1 {name=l122 lab=vssa}
+T {200 uA, 10 units} 540 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 1700 0 0 {name=MS3 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 1670 0 1 {name=l123 lab=t3s}
+C {lab_pin.sym} 830 1700 0 0 {name=l124 lab=en}
+C {lab_pin.sym} 870 1730 0 1 {name=l125 lab=vssa}
+C {lab_pin.sym} 870 1700 0 1 {name=l126 lab=vssa}
+T {same density as MS1} 790 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1700 0 0 {name=MUA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1670 0 1 {name=l127 lab=vdda}
+C {lab_pin.sym} 1080 1700 0 0 {name=l128 lab=en}
+C {lab_pin.sym} 1120 1730 0 1 {name=l129 lab=ya}
+C {lab_pin.sym} 1120 1700 0 1 {name=l130 lab=vdda}
+T {holds ya high in power-down} 1040 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1700 0 0 {name=MUB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 1670 0 1 {name=l131 lab=vdda}
+C {lab_pin.sym} 1330 1700 0 0 {name=l132 lab=en}
+C {lab_pin.sym} 1370 1730 0 1 {name=l133 lab=yb}
+C {lab_pin.sym} 1370 1700 0 1 {name=l134 lab=vdda}
+T {holds yb high in power-down} 1290 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1950 0 0 {name=MDA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1920 0 1 {name=l135 lab=vdda}
+C {lab_pin.sym} 80 1950 0 0 {name=l136 lab=ya}
+C {lab_pin.sym} 120 1980 0 1 {name=l137 lab=ya}
+C {lab_pin.sym} 120 1950 0 1 {name=l138 lab=vdda}
+T {diode load, short for speed} 40 1995 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 350 1950 0 0 {name=MDB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 370 1920 0 1 {name=l139 lab=vdda}
+C {lab_pin.sym} 330 1950 0 0 {name=l140 lab=yb}
+C {lab_pin.sym} 370 1980 0 1 {name=l141 lab=yb}
+C {lab_pin.sym} 370 1950 0 1 {name=l142 lab=vdda}
+T {diode load, short for speed} 290 1995 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1950 0 0 {name=MXA l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1920 0 1 {name=l143 lab=vdda}
+C {lab_pin.sym} 580 1950 0 0 {name=l144 lab=yb}
+C {lab_pin.sym} 620 1980 0 1 {name=l145 lab=ya}
+C {lab_pin.sym} 620 1950 0 1 {name=l146 lab=vdda}
+T {1.9 x MDA, sets the hysteresis} 540 1995 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 1950 0 0 {name=MXB l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 1920 0 1 {name=l147 lab=vdda}
+C {lab_pin.sym} 830 1950 0 0 {name=l148 lab=ya}
+C {lab_pin.sym} 870 1980 0 1 {name=l149 lab=yb}
+C {lab_pin.sym} 870 1950 0 1 {name=l150 lab=vdda}
+T {1.9 x MDA, sets the hysteresis} 790 1995 0 0 0.2 0.2 {}
+L 4 0 2160 2000 2160 {}
+T {Output stage} 0 2170 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2300 0 0 {name=MH l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2270 0 1 {name=l151 lab=vdda}
+C {lab_pin.sym} 80 2300 0 0 {name=l152 lab=enb}
+C {lab_pin.sym} 120 2330 0 1 {name=l153 lab=vh}
+C {lab_pin.sym} 120 2300 0 1 {name=l154 lab=vdda}
+T {second off device in power-down} 40 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 350 2300 0 0 {name=MOA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 370 2270 0 1 {name=l155 lab=vh}
+C {lab_pin.sym} 330 2300 0 0 {name=l156 lab=yb}
+C {lab_pin.sym} 370 2330 0 1 {name=l157 lab=zq}
+C {lab_pin.sym} 370 2300 0 1 {name=l158 lab=vdda}
+T {copy of MDB} 290 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2300 0 0 {name=MOB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2270 0 1 {name=l159 lab=vh}
+C {lab_pin.sym} 580 2300 0 0 {name=l160 lab=ya}
+C {lab_pin.sym} 620 2330 0 1 {name=l161 lab=s4}
+C {lab_pin.sym} 620 2300 0 1 {name=l162 lab=vdda}
+T {copy of MDA} 540 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 2300 0 0 {name=P5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 2270 0 1 {name=l163 lab=vddd}
+C {lab_pin.sym} 830 2300 0 0 {name=l164 lab=s4}
+C {lab_pin.sym} 870 2330 0 1 {name=l165 lab=s5}
+C {lab_pin.sym} 870 2300 0 1 {name=l166 lab=vddd}
+T {small, light load on s4} 790 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2300 0 0 {name=PO l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 2270 0 1 {name=l167 lab=vddd}
+C {lab_pin.sym} 1080 2300 0 0 {name=l168 lab=s5}
+C {lab_pin.sym} 1120 2330 0 1 {name=l169 lab=out}
+C {lab_pin.sym} 1120 2300 0 1 {name=l170 lab=vddd}
+T {drives two gates and 20 fF} 1040 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2550 0 0 {name=MD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2520 0 1 {name=l171 lab=s4}
+C {lab_pin.sym} 80 2550 0 0 {name=l172 lab=enb}
+C {lab_pin.sym} 120 2580 0 1 {name=l173 lab=vssa}
+C {lab_pin.sym} 120 2550 0 1 {name=l174 lab=vssa}
+T {holds s4 low in power-down} 40 2595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 2550 0 0 {name=MNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 370 2520 0 1 {name=l175 lab=zq}
+C {lab_pin.sym} 330 2550 0 0 {name=l176 lab=zq}
+C {lab_pin.sym} 370 2580 0 1 {name=l177 lab=vssa}
+C {lab_pin.sym} 370 2550 0 1 {name=l178 lab=vssa}
+T {mirror diode} 290 2595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2550 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2520 0 1 {name=l179 lab=s4}
+C {lab_pin.sym} 580 2550 0 0 {name=l180 lab=zq}
+C {lab_pin.sym} 620 2580 0 1 {name=l181 lab=vssa}
+C {lab_pin.sym} 620 2550 0 1 {name=l182 lab=vssa}
+T {copy of MNA} 540 2595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 2550 0 0 {name=N5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 2520 0 1 {name=l183 lab=s5}
+C {lab_pin.sym} 830 2550 0 0 {name=l184 lab=s4}
+C {lab_pin.sym} 870 2580 0 1 {name=l185 lab=vssd}
+C {lab_pin.sym} 870 2550 0 1 {name=l186 lab=vssd}
+T {small, light load on s4} 790 2595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2550 0 0 {name=NO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2520 0 1 {name=l187 lab=out}
+C {lab_pin.sym} 1080 2550 0 0 {name=l188 lab=s5}
+C {lab_pin.sym} 1120 2580 0 1 {name=l189 lab=vssd}
+C {lab_pin.sym} 1120 2550 0 1 {name=l190 lab=vssd}
+T {drives two gates and 20 fF} 1040 2595 0 0 0.2 0.2 {}
