@@ -51,8 +51,9 @@ save v(out)
 * Code 9 is found by coarse sweeps and then swept finely across both trips.
 * A trip outside the coarse sweep ends the run, so its tables are missing
 * and the post script fails. A sweep starts outside the hysteresis band,
-* where the state is unique, and the band keeps it on its branch. Codes 30 and 63 are swept around code 9's
-* threshold scaled by the code, wide enough for a pair that compresses.
+* where the state is unique, and the band keeps it on its branch. Codes 30
+* and 63 are swept around code 9's threshold scaled by the code. Each window
+* spans the widest hysteresis (about 30 mV at the hot corners) with margin.
 alterparam code=9
 reset
 dc vdiff 8m 48m 0.5m
@@ -82,15 +83,15 @@ wrdata threshold_9_down.txt v(out)
 
 alterparam code=0
 reset
-dc vdiff -8m 8m 0.5m
+dc vdiff -30m 30m 0.5m
 wrdata threshold_0_up.txt v(out)
-dc vdiff 8m -8m -0.5m
+dc vdiff 30m -30m -0.5m
 wrdata threshold_0_down.txt v(out)
 
 alterparam code=30
 reset
-let low = 30*$step - 15e-3
-let high = 30*$step + 15e-3
+let low = 30*$step - 30e-3
+let high = 30*$step + 30e-3
 set low = "$&low"
 set high = "$&high"
 dc vdiff $low $high 0.5m
@@ -100,8 +101,8 @@ wrdata threshold_30_down.txt v(out)
 
 alterparam code=63
 reset
-let low = 63*$step - 30e-3
-let high = 63*$step + 30e-3
+let low = 63*$step - 40e-3
+let high = 63*$step + 40e-3
 set low = "$&low"
 set high = "$&high"
 dc vdiff $low $high 0.5m
