@@ -46,7 +46,6 @@ vp0 p0 0 dc 8m
 vp1 p1 0 dc 28m
 vp2 p2 0 dc 48m
 vp3 p3 0 dc 28m
-* coarse steps of 2 mV, fine steps of 0.31 mV
 vp4 p4 0 dc 8m
 
 * comparator load
@@ -60,28 +59,17 @@ set wr_vecnames
 save v(out) v(vd)
 
 * Every DC sweep begins with an operating point that costs more than the
-* sweep itself, so each sweep runs up and back down in one pass: the path
-* p0 .. p4 is a function of the swept source. It starts below the falling
-* trip, where the state is unique, and the band keeps it on its branch.
-dc vsweep 0 4 0.1
-meas dc coarse_up find v(vd) when v(out)=0.6 rise=1
-meas dc coarse_down find v(vd) when v(out)=0.6 fall=1
-if (coarse_up < 9e-3) | (coarse_up > 47e-3) | (coarse_down < 9e-3) | (coarse_down > 47e-3)
-  echo "threshold: a trip lies outside the coarse sweep"
+* sweep itself, so one sweep runs up and back down in 0.5 mV steps: the
+* path p0 .. p4 is a function of the swept source. It starts below the
+* falling trip, where the state is unique, and the band keeps it on its
+* branch. A trip outside the path ends the run, so the post script fails.
+dc vsweep 0 4 0.025
+meas dc trip_up find v(vd) when v(out)=0.6 rise=1
+meas dc trip_down find v(vd) when v(out)=0.6 fall=1
+if (trip_up < 9e-3) | (trip_up > 47e-3) | (trip_down < 9e-3) | (trip_down > 47e-3)
+  echo "threshold: a trip lies outside the sweep"
   quit
 end
-
-* fine path: up through the rising trip, back down through the falling one
-let low = coarse_down - 2.5e-3
-let below = coarse_up - 2.5e-3
-let above = coarse_up + 2.5e-3
-let high = coarse_down + 2.5e-3
-alter vp0 dc = low
-alter vp1 dc = below
-alter vp2 dc = above
-alter vp3 dc = high
-alter vp4 dc = low
-dc vsweep 0 4 0.0625
 setscale vd
 wrdata threshold_9.txt v(out)
 .endc
