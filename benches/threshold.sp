@@ -42,11 +42,11 @@ cload_n vin 0 0.3p
 
 * corners of the input path, one segment for each unit of the sweep
 vsweep sweep 0 dc 0
-vp0 p0 0 dc -5m
-vp1 p1 0 dc 30m
-vp2 p2 0 dc 65m
-vp3 p3 0 dc 30m
-vp4 p4 0 dc -5m
+vp0 p0 0 dc -15m
+vp1 p1 0 dc 27.5m
+vp2 p2 0 dc 70m
+vp3 p3 0 dc 27.5m
+vp4 p4 0 dc -15m
 
 * comparator load
 xload1 ld1 out vddd vssd sg13g2_dlygate4sd1_1
@@ -63,10 +63,10 @@ save v(out) v(vd)
 * path p0 .. p4 is a function of the swept source. It starts below the
 * falling trip, where the state is unique, and the band keeps it on its
 * branch. A trip outside the path ends the run, so the post script fails.
-dc vsweep 0 4 0.0142857
+dc vsweep 0 4 0.0117647
 meas dc trip_up find v(vd) when v(out)=0.6 rise=1
 meas dc trip_down find v(vd) when v(out)=0.6 fall=1
-if (trip_up < -4e-3) | (trip_up > 64e-3) | (trip_down < -4e-3) | (trip_down > 64e-3)
+if (trip_up < -14e-3) | (trip_up > 69e-3) | (trip_down < -14e-3) | (trip_down > 69e-3)
   echo "threshold: a trip lies outside the sweep"
   quit
 end

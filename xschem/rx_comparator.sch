@@ -88,14 +88,14 @@ C {sg13g2_pr/rppd.sym} 1370 540 0 0 {name=RLP w=2e-6 l=34e-6 model=rppd body=vss
 C {lab_pin.sym} 1370 510 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 1370 570 0 1 {name=l42 lab=xp}
 T {4.4 kOhm, gain near 4} 1290 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1620 540 0 0 {name=RBN w=10e-6 l=9.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 540 0 0 {name=RBN w=10e-6 l=4.8e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 510 0 1 {name=l43 lab=vdda}
 C {lab_pin.sym} 1620 570 0 1 {name=l44 lab=bsn}
-T {250 Ohm, 0.1 V, cuts MPN mismatch} 1540 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1870 540 0 0 {name=RBP w=10e-6 l=9.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {125 Ohm, 50 mV, cuts MPN mismatch} 1540 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1870 540 0 0 {name=RBP w=10e-6 l=4.8e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1870 510 0 1 {name=l45 lab=vdda}
 C {lab_pin.sym} 1870 570 0 1 {name=l46 lab=bsp}
-T {250 Ohm, 0.1 V, cuts MPP mismatch} 1790 590 0 0 0.2 0.2 {}
+T {125 Ohm, 50 mV, cuts MPP mismatch} 1790 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 120 790 0 0 {name=RD1A w=4e-6 l=2.3e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 760 0 1 {name=l47 lab=s1a}
 C {lab_pin.sym} 120 820 0 1 {name=l48 lab=t1}
@@ -112,25 +112,25 @@ C {sg13g2_pr/rppd.sym} 870 790 0 0 {name=RD2B w=4e-6 l=2.3e-6 model=rppd body=vs
 C {lab_pin.sym} 870 760 0 1 {name=l53 lab=s2b}
 C {lab_pin.sym} 870 820 0 1 {name=l54 lab=t2}
 T {150 Ohm, linear past 250 mV} 790 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 790 0 0 {name=MPN l=0.75u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 790 0 0 {name=MPN l=0.75u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 760 0 1 {name=l55 lab=bsn}
 C {lab_pin.sym} 1080 790 0 0 {name=l56 lab=pb}
 C {lab_pin.sym} 1120 820 0 1 {name=l57 lab=xn}
 C {lab_pin.sym} 1120 790 0 1 {name=l58 lab=vdda}
-T {0.4 mA, ten fingers of MPR} 1040 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 790 0 0 {name=MPP l=0.75u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.4 mA, ten fingers of MPR, wide for headroom} 1040 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 790 0 0 {name=MPP l=0.75u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 760 0 1 {name=l59 lab=bsp}
 C {lab_pin.sym} 1330 790 0 0 {name=l60 lab=pb}
 C {lab_pin.sym} 1370 820 0 1 {name=l61 lab=xp}
 C {lab_pin.sym} 1370 790 0 1 {name=l62 lab=vdda}
-T {0.4 mA, ten fingers of MPR} 1290 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 790 0 0 {name=MPR l=0.75u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.4 mA, ten fingers of MPR, wide for headroom} 1290 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 790 0 0 {name=MPR l=0.75u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 760 0 1 {name=l63 lab=bsr}
 C {lab_pin.sym} 1580 790 0 0 {name=l64 lab=pb}
 C {lab_pin.sym} 1620 820 0 1 {name=l65 lab=pb}
 C {lab_pin.sym} 1620 790 0 1 {name=l66 lab=vdda}
 T {bleeder reference, 40 uA} 1540 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1870 790 0 0 {name=RBR w=1e-6 l=9.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1870 790 0 0 {name=RBR w=1e-6 l=4.8e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1870 760 0 1 {name=l67 lab=vdda}
 C {lab_pin.sym} 1870 820 0 1 {name=l68 lab=bsr}
 T {ten times RBN} 1790 840 0 0 0.2 0.2 {}
@@ -254,18 +254,18 @@ C {lab_pin.sym} 330 1950 0 0 {name=l140 lab=yb}
 C {lab_pin.sym} 370 1980 0 1 {name=l141 lab=yb}
 C {lab_pin.sym} 370 1950 0 1 {name=l142 lab=vdda}
 T {diode load, short for speed} 290 1995 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1950 0 0 {name=MXA l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1950 0 0 {name=MXA l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1920 0 1 {name=l143 lab=vdda}
 C {lab_pin.sym} 580 1950 0 0 {name=l144 lab=yb}
 C {lab_pin.sym} 620 1980 0 1 {name=l145 lab=ya}
 C {lab_pin.sym} 620 1950 0 1 {name=l146 lab=vdda}
-T {1.9 x MDA, sets the hysteresis} 540 1995 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 1950 0 0 {name=MXB l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.95 x MDA, sets the hysteresis} 540 1995 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 1950 0 0 {name=MXB l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 1920 0 1 {name=l147 lab=vdda}
 C {lab_pin.sym} 830 1950 0 0 {name=l148 lab=ya}
 C {lab_pin.sym} 870 1980 0 1 {name=l149 lab=yb}
 C {lab_pin.sym} 870 1950 0 1 {name=l150 lab=vdda}
-T {1.9 x MDA, sets the hysteresis} 790 1995 0 0 0.2 0.2 {}
+T {1.95 x MDA, sets the hysteresis} 790 1995 0 0 0.2 0.2 {}
 L 4 0 2160 2000 2160 {}
 T {Output stage} 0 2170 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2300 0 0 {name=MH l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
