@@ -53,25 +53,25 @@ save v(out)
 * and the post script fails. A sweep starts outside the hysteresis band,
 * where the state is unique, and the band keeps it on its branch. Codes 30
 * and 63 are swept around code 9's threshold scaled by the code. Each window
-* spans the widest hysteresis (about 30 mV at the hot corners) with margin.
+* spans the widest hysteresis (about 35 mV at ff_hot) with margin.
 alterparam code=9
 reset
-dc vdiff 8m 48m 0.5m
+dc vdiff -15m 70m 1m
 meas dc coarse_up when v(out)=0.6 rise=1
-if (coarse_up < 8e-3) | (coarse_up > 48e-3)
+if (coarse_up < -15e-3) | (coarse_up > 70e-3)
   echo "threshold: no rising trip inside the coarse sweep"
   quit
 end
 set coarse_up = "$&coarse_up"
-dc vdiff 48m 8m -0.5m
+dc vdiff 70m -15m -1m
 meas dc coarse_down when v(out)=0.6 fall=1
-if (coarse_down < 8e-3) | (coarse_down > 48e-3)
+if (coarse_down < -15e-3) | (coarse_down > 70e-3)
   echo "threshold: no falling trip inside the coarse sweep"
   quit
 end
 set coarse_down = "$&coarse_down"
-let low = $coarse_down - 1e-3
-let high = $coarse_up + 1e-3
+let low = $coarse_down - 1.5e-3
+let high = $coarse_up + 1.5e-3
 let step = ($coarse_up + $coarse_down)/18
 set low = "$&low"
 set high = "$&high"
@@ -83,15 +83,15 @@ wrdata threshold_9_down.txt v(out)
 
 alterparam code=0
 reset
-dc vdiff -30m 30m 0.5m
+dc vdiff -40m 40m 0.5m
 wrdata threshold_0_up.txt v(out)
-dc vdiff 30m -30m -0.5m
+dc vdiff 40m -40m -0.5m
 wrdata threshold_0_down.txt v(out)
 
 alterparam code=30
 reset
-let low = 30*$step - 30e-3
-let high = 30*$step + 30e-3
+let low = 30*$step - 40e-3
+let high = 30*$step + 40e-3
 set low = "$&low"
 set high = "$&high"
 dc vdiff $low $high 0.5m
@@ -101,8 +101,8 @@ wrdata threshold_30_down.txt v(out)
 
 alterparam code=63
 reset
-let low = 63*$step - 40e-3
-let high = 63*$step + 40e-3
+let low = 63*$step - 50e-3
+let high = 63*$step + 50e-3
 set low = "$&low"
 set high = "$&high"
 dc vdiff $low $high 0.5m

@@ -84,6 +84,30 @@ echo "idda_ma = $&idda_ma"
 echo "iddd_ua = $&iddd_ua"
 
 * ----------------------------------------------------------------------------
+* Preamplifier gain at the trip, codes 9 and 63
+* ----------------------------------------------------------------------------
+
+* The latch holds its state across these short sweeps, so only the
+* preamplifier output is read.
+foreach code 9 63
+  let vt = $code * lsb
+  let vtp = vcm + vt / 2
+  let vtn = vcm - vt / 2
+  alter vthp dc = vtp
+  alter vthn dc = vtn
+  let v0 = vt - 1m
+  let v1 = vt + 1m
+  alter @vdiff[pwl] = [ 0 $&v0 1u $&v0 ]
+  op
+  let xa = v(xdut.xp) - v(xdut.xn)
+  let da = v(vd_pin)
+  alter @vdiff[pwl] = [ 0 $&v1 1u $&v1 ]
+  op
+  let gain = (v(xdut.xp) - v(xdut.xn) - xa) / (v(vd_pin) - da)
+  echo "preamp_gain_code$code = $&gain"
+end
+
+* ----------------------------------------------------------------------------
 * Trip point and hysteresis, slow triangle around each code
 * ----------------------------------------------------------------------------
 
