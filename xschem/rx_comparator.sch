@@ -206,18 +206,18 @@ cascodes keep the input drains, and with them
 the threshold lines, off the load swing.} 1300 1350 0 0 0.2 0.2 {}
 L 4 0 1560 2000 1560 {}
 T {Latch} 0 1570 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1700 0 0 {name=M3A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1700 0 0 {name=M3A l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1670 0 1 {name=l111 lab=ya}
 C {lab_pin.sym} 80 1700 0 0 {name=l112 lab=xp}
 C {lab_pin.sym} 120 1730 0 1 {name=l113 lab=t3}
 C {lab_pin.sym} 120 1700 0 1 {name=l114 lab=vssa}
-T {2 um2, behind a gain of 5} 40 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 1700 0 0 {name=M3B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 um2, behind a gain of 5} 40 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 1700 0 0 {name=M3B l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 1670 0 1 {name=l115 lab=yb}
 C {lab_pin.sym} 330 1700 0 0 {name=l116 lab=xn}
 C {lab_pin.sym} 370 1730 0 1 {name=l117 lab=t3}
 C {lab_pin.sym} 370 1700 0 1 {name=l118 lab=vssa}
-T {2 um2, behind a gain of 5} 290 1745 0 0 0.2 0.2 {}
+T {4 um2, behind a gain of 5} 290 1745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1700 0 0 {name=MT3 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1670 0 1 {name=l119 lab=t3}
 C {lab_pin.sym} 580 1700 0 0 {name=l120 lab=ib}
@@ -242,30 +242,30 @@ C {lab_pin.sym} 1330 1700 0 0 {name=l132 lab=en}
 C {lab_pin.sym} 1370 1730 0 1 {name=l133 lab=yb}
 C {lab_pin.sym} 1370 1700 0 1 {name=l134 lab=vdda}
 T {holds yb high in power-down} 1290 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1950 0 0 {name=MDA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1950 0 0 {name=MDA l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1920 0 1 {name=l135 lab=vdda}
 C {lab_pin.sym} 80 1950 0 0 {name=l136 lab=ya}
 C {lab_pin.sym} 120 1980 0 1 {name=l137 lab=ya}
 C {lab_pin.sym} 120 1950 0 1 {name=l138 lab=vdda}
-T {diode load, short for speed} 40 1995 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 1950 0 0 {name=MDB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, 1 um2 for matching} 40 1995 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 350 1950 0 0 {name=MDB l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 370 1920 0 1 {name=l139 lab=vdda}
 C {lab_pin.sym} 330 1950 0 0 {name=l140 lab=yb}
 C {lab_pin.sym} 370 1980 0 1 {name=l141 lab=yb}
 C {lab_pin.sym} 370 1950 0 1 {name=l142 lab=vdda}
-T {diode load, short for speed} 290 1995 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1950 0 0 {name=MXA l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, 1 um2 for matching} 290 1995 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1950 0 0 {name=MXA l=0.26u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1920 0 1 {name=l143 lab=vdda}
 C {lab_pin.sym} 580 1950 0 0 {name=l144 lab=yb}
 C {lab_pin.sym} 620 1980 0 1 {name=l145 lab=ya}
 C {lab_pin.sym} 620 1950 0 1 {name=l146 lab=vdda}
-T {1.95 x MDA, sets the hysteresis} 540 1995 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 1950 0 0 {name=MXB l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.2 x MDA, sets the hysteresis} 540 1995 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 1950 0 0 {name=MXB l=0.26u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 1920 0 1 {name=l147 lab=vdda}
 C {lab_pin.sym} 830 1950 0 0 {name=l148 lab=ya}
 C {lab_pin.sym} 870 1980 0 1 {name=l149 lab=yb}
 C {lab_pin.sym} 870 1950 0 1 {name=l150 lab=vdda}
-T {1.95 x MDA, sets the hysteresis} 790 1995 0 0 0.2 0.2 {}
+T {2.2 x MDA, sets the hysteresis} 790 1995 0 0 0.2 0.2 {}
 L 4 0 2160 2000 2160 {}
 T {Output stage} 0 2170 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2300 0 0 {name=MH l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -279,13 +279,13 @@ C {lab_pin.sym} 370 2270 0 1 {name=l155 lab=vh}
 C {lab_pin.sym} 330 2300 0 0 {name=l156 lab=yb}
 C {lab_pin.sym} 370 2330 0 1 {name=l157 lab=zq}
 C {lab_pin.sym} 370 2300 0 1 {name=l158 lab=vdda}
-T {copy of MDB} 290 2345 0 0 0.2 0.2 {}
+T {half of MDB, same W/L} 290 2345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2300 0 0 {name=MOB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2270 0 1 {name=l159 lab=vh}
 C {lab_pin.sym} 580 2300 0 0 {name=l160 lab=ya}
 C {lab_pin.sym} 620 2330 0 1 {name=l161 lab=s4}
 C {lab_pin.sym} 620 2300 0 1 {name=l162 lab=vdda}
-T {copy of MDA} 540 2345 0 0 0.2 0.2 {}
+T {half of MDA, same W/L} 540 2345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 2300 0 0 {name=P5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 2270 0 1 {name=l163 lab=vddd}
 C {lab_pin.sym} 830 2300 0 0 {name=l164 lab=s4}
