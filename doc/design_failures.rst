@@ -153,3 +153,53 @@ The walk row records its attempts here.
   a slow crossing against 0.53 ns on a fast one (comparator block bench).
   The comparator's first stage has a gain near 1.1, so the next lever is
   more first-stage gain.
+
+15. Comparator gain, hysteresis and offset
+------------------------------------------
+
+The comparator of entry 6 summed the chain output and the threshold at a
+gain of 1.1, so its later stages set most of the offset (3.1 to 3.7 mV
+sigma with the DAC) and most of the delay (0.94 ns on a slow crossing,
+0.53 ns on a fast one). Its 3 mV of hysteresis lay below the chain's
+4.7 mV rms of output noise, and 11 of 150 threshold samples stopped at
+their operating point. It drew 1.71 mA from vdda (comparator block bench,
+tt, schematic).
+
+The comparator is now a summing preamplifier, a latch and an output stage.
+Both input pairs (48/0.5 um, 150 Ohm of rppd degeneration) sum into two
+cascode sources. A resistor load that held 250 mV of linear range at a gain
+of 3 would drop about 0.75 V, so degenerated PMOS bleeders carry most of
+the tail current and the rppd loads carry the rest. The latch is an NMOS
+pair into PMOS diode loads with cross-coupled PMOS 2.2 times as wide,
+and the ratio sets the hysteresis. A PMOS pair into an NMOS mirror turns
+its output into one signal for the inverters on vddd.
+
+Four problems were met on the way.
+
+- With the latch at L 0.5 um the slow crossing took 4.2 ns and the fast
+  one 1.46 ns (block bench, tt), because the latch regenerated slowly. The
+  latch runs at 200 uA and the output stage is at L 0.13 um.
+- Without the cascodes the preamplifier reached 209 MHz at a gain of 3.9
+  and a 0.5 V input step kicked the 10 kOhm threshold lines by 84 mV,
+  because the load swing drove the threshold pair into triode. The
+  cascodes raise the gain to about 5 and the bandwidth to 268 MHz (AC run
+  of a copy of the schematic's netlist, tt). A clamp from vcas and a PMOS diode
+  clamp across the loads were tried. Neither kept the summing node out of
+  triode, and the first cost gain at ff_hot.
+- The preamplifier gain halves from the cold to the hot corners, while
+  the latch's own hysteresis grows with temperature. With 0.1 V of bleeder
+  degeneration the bleeders left saturation at ff_hot, and the hysteresis
+  at the chain output reached 43 to 52 mV there (threshold, ff_hot), past
+  the sweep of the threshold bench. The bleeders are wider with 50 mV of
+  degeneration.
+- With the latch at L 0.13 um the threshold sigma was 3.10 mV at ff_hot
+  (threshold, 30 samples), where the preamplifier gain is lowest, because
+  the latch's own mismatch came through at a gain near 3. The latch loads
+  are at L 0.26 um and twice as wide, and its input pair is 4 um2.
+
+Every DC sweep of the threshold bench began with an operating point that
+needed about 1,900 Newton iterations with gmin stepping, more than the
+sweep itself. The bench now runs one DC path up and back down, whose
+input is a function of the swept source, so a sample costs one operating
+point. The path starts at -15 mV, below the falling trip, where the latch
+has one state.

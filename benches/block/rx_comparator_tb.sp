@@ -97,14 +97,17 @@ foreach code 9 63
   alter vthn dc = vtn
   let v0 = vt - 1m
   let v1 = vt + 1m
+  set high = "$&v1"
   alter @vdiff[pwl] = [ 0 $&v0 1u $&v0 ]
   op
-  let xa = v(xdut.xp) - v(xdut.xn)
-  let da = v(vd_pin)
-  alter @vdiff[pwl] = [ 0 $&v1 1u $&v1 ]
+  let out_low = v(xdut.xp) - v(xdut.xn)
+  let in_low = v(vd_pin)
+  set out_low = "$&out_low"
+  set in_low = "$&in_low"
+  alter @vdiff[pwl] = [ 0 $high 1u $high ]
   op
-  let gain = (v(xdut.xp) - v(xdut.xn) - xa) / (v(vd_pin) - da)
-  echo "preamp_gain_code$code = $&gain"
+  let preamp_gain = (v(xdut.xp) - v(xdut.xn) - $out_low) / (v(vd_pin) - $in_low)
+  echo "preamp_gain_code$code = $&preamp_gain"
 end
 
 * ----------------------------------------------------------------------------
