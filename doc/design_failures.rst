@@ -203,3 +203,27 @@ sweep itself. The bench now runs one DC path up and back down, whose
 input is a function of the swept source, so a sample costs one operating
 point. The path starts at -15 mV, below the falling trip, where the latch
 has one state.
+
+The redesigned comparator gave the following figures on the schematic
+(threshold with 30 mismatch samples, comparator block bench without
+mismatch). ff_cold was not run.
+
+=========  ==============  ============  ==========  ===========  ==========
+Corner     Threshold       Hysteresis    Gain at     Gain at      Supply
+           sigma (mV)      (mV)          code 9      code 63      (mA)
+=========  ==============  ============  ==========  ===========  ==========
+tt         1.87            12.5 to 18.5  5.24        3.87         1.36
+ss_cold    1.78            9.5 to 14.0
+ss_hot     2.06            18.5 to 27.5  3.72        2.95         1.27
+ff_hot     2.29            25.0 to 37.0
+=========  ==============  ============  ==========  ===========  ==========
+
+Every one of the 120 samples simulated. The hysteresis spreads with the
+preamplifier gain, so it exceeds 20 mV at the hot corners. The delay
+spread is open. The slow crossing (25 mV/ns to twice the code 9 level)
+takes 2.34 ns and the fast one (0.6 V in 1 ns) 0.96 ns at tt, and 3.54 ns
+against 1.18 ns at ss_hot. From the crossing of the measured rising trip
+the spread is 1.04 ns at tt and 1.83 ns at ss_hot. The preamplifier pole
+and the slow start of the latch near its trip set most of it. A 0.5 V
+input step moves the threshold (10 kOhm a side) by 61 mV at tt and 54 mV
+at ss_hot.
