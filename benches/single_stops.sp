@@ -10,7 +10,7 @@
 * Run 1 finds the code nearest 0.9 uA by the walk bench's ramps, run 2 sends
 * the pulses with noise on the input.
 .param search=1 code=9
-.param ramp_a=215n ramp_b=340n switch=285n first=400n spacing=30n
+.param ramp_a=215n ramp_b=340n switch=285n first=400n spacing=20n
 
 xbench apd pd_src stop1 stop2 stop3 ready board_macro thl={code} thl_next={search ? 15 : code}
 + thl_switch={switch} bias_cycles=2 amp_cycles=14
@@ -45,12 +45,12 @@ alterparam code = $code
 alterparam search = 0
 reset
 save v(stop1) v(stop2) v(stop3) v(ready) v(xbench.xdut.vop) v(xbench.xdut.von)
-tran 0.2n 1.3u
+tran 0.2n 1.0u
 wrdata single_stops.txt v(stop1) v(stop2) v(stop3) v(ready) v(xbench.xdut.vop) v(xbench.xdut.von)
 echo "code = $code" > single_values.txt
 echo "quiet_from_s = 260e-9" >> single_values.txt
 echo "first_s = 400e-9" >> single_values.txt
-echo "spacing_s = 30e-9" >> single_values.txt
+echo "spacing_s = 20e-9" >> single_values.txt
 echo "pulses = 30" >> single_values.txt
 .endc
 
