@@ -112,8 +112,9 @@ tt (walk bench).
 ------------------
 
 The table below lists each row of the specification with its limit, its
-worst figure over the corners and where it occurs. All figures come from the
-schematic; rx_core is not drawn yet. The run is named in the README.
+worst figure over the corners and where it occurs. rx_core is simulated as
+its extracted layout and the other blocks as schematics. The run is named
+above the tables.
 
 .. results begin
 
@@ -128,3 +129,19 @@ the rise time stop3 - stop1 over the amplitude sweep, with the lower
 threshold at the code nearest 0.9 uA and the upper at code 30.
 
 .. include:: datasheet_tables.rst
+
+6. Layout of the core
+---------------------
+
+rx_core is drawn by layout/rx_core.tcl in Magic with the kit's device
+generators. The TIA input devices with their cascodes and each
+post-amplifier pair are split in halves and placed A B B A between shorted
+dummies, the two Rf resistors are interleaved in halves, and a substrate
+ring and an n-well ring guard the TIA. Nets run on Metal3 tracks in one
+channel between two rows of devices. The core measures 33,635 um2 (the
+bounding box from the LVS run of the drawn core's configuration) and passes
+the kit's KLayout DRC deck and netgen LVS. The picture is made by
+`make doc/rx_core_layout.png`.
+
+.. image:: rx_core_layout.png
+   :width: 100%

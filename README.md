@@ -27,9 +27,13 @@ and the design failures met so far are in
 
 ## Results
 
-The table below is the one that `signoff run` writes to spec/table.md. Every
-figure comes from the schematic, simulated in ngspice at the corner named;
-rx_core is not drawn yet, so no figure comes from an extracted layout.
+The tables below are the ones that `signoff run` writes to spec/table.md,
+copied by scripts/results_table.tcl. rx_core (TIA, post-amplifiers and offset
+loop) is drawn by layout/rx_core.tcl and simulated as its Magic extraction
+(capacitance only) in every chain row and whole-macro bench, so a row marked
+"met on the schematic" holds the other blocks as schematics and rx_core as
+extracted. The first table is the receiver macro, the second the drawn core
+alone.
 
 <!-- results begin -->
 <!-- results end -->
@@ -58,8 +62,9 @@ item stands in signoff/pending with its reason.
 | xschem/ | one schematic and symbol a block, and the top bomlix_rx |
 | rtl/ | the sequencer in SystemVerilog and its vector wrapper for d_cosim |
 | spice/ | the sequencer's d_cosim subcircuit |
+| layout/ | the Magic script that draws rx_core, and its KLayout post-steps |
 | benches/ | the ngspice decks, the shared board file and the post scripts |
-| scripts/ | Tcl: netlist checks and the waveform measurements |
+| scripts/ | Tcl: netlist checks, waveform measurements, finger merging of the extraction, results tables |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
 | doc/ | datasheet, design review and design failures |
