@@ -337,8 +337,8 @@ chain offset, against 323 ns before, with 1.83 mV of settling error and no
 masked edge (wakeup, schematic). At tt the function bench passes with ready
 262.6 ns after pd release (function, schematic).
 =======
-19. Comparator gain, hysteresis and offset
-------------------------------------------
+19. Comparator redesign, not adopted
+------------------------------------
 
 The comparator of entry 6 summed the chain output and the threshold at a
 gain of 1.1, so its later stages set most of the offset (3.1 to 3.7 mV
@@ -348,7 +348,7 @@ sigma with the DAC) and most of the delay (0.94 ns on a slow crossing,
 their operating point. It drew 1.71 mA from vdda (comparator block bench,
 tt, schematic).
 
-The comparator is now a summing preamplifier, a latch and an output stage.
+A redesign was drawn as a summing preamplifier, a latch and an output stage.
 Both input pairs (48/0.5 um, 150 Ohm of rppd degeneration) sum into two
 cascode sources. A resistor load that held 250 mV of linear range at a gain
 of 3 would drop about 0.75 V, so degenerated PMOS bleeders carry most of
@@ -410,3 +410,16 @@ the spread is 1.04 ns at tt and 1.83 ns at ss_hot. The preamplifier pole
 and the slow start of the latch near its trip set most of it. A 0.5 V
 input step moves the threshold (10 kOhm a side) by 61 mV at tt and 54 mV
 at ss_hot.
+
+The redesign was then run in the whole macro with the extracted core. It
+met threshold_sigma at every corner (1.78 to 2.29 mV, threshold, 30
+samples a corner), but the walk grew to 1.95 ns at tt and 2.39 ns at
+ss_hot, and at ss_hot the width stop2 - stop1 fell by 0.2 ns between
+10 and 57 uA and the rise time grew by 5 ps between the two largest
+pulses (walk). With 25 mV of hysteresis at ss_hot the falling trip lies
+near 5 mV, on the recovery tail of the chain output, where the tail of a
+larger pulse falls earlier. Both rows were met before, so the landed
+comparator is kept. With the new chain it gives 1.81 ns of walk at ss_hot
+with both orders monotonic (walk, ss_hot). The redesign needs a
+preamplifier gain that does not halve with temperature, or hysteresis set
+against it, and a faster latch, before it can return.
