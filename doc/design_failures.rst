@@ -153,6 +153,16 @@ The walk row records its attempts here.
   a slow crossing against 0.53 ns on a fast one (comparator block bench).
   The comparator's first stage has a gain near 1.1, so the next lever is
   more first-stage gain.
+- Attempt 3: the chain of entry 16, extracted, at 303 to 471 MHz, with the
+  landed comparator. The walk is 1.58 ns at tt, 1.64 ns at ss_cold,
+  1.81 ns at ss_hot, 1.47 ns at ff_cold and 1.73 ns at ff_hot (walk, CI
+  run of this revision). Without the feedback capacitors the overload
+  recovery rebounds again at the cold corners, where the loop peaks by
+  1.4 dB: every pulse from 57 uA up gives a second stop1 about 9 ns after
+  the first, with the chain output back at 37 to 46 mV against a trip near
+  41 mV (seven ghost stops at ss_cold and at ff_cold). The damping has to
+  return at the clamp or at the TIA's second pole, and the comparator's
+  delay spread is still the larger share of the walk.
 
 15. First layout of rx_core
 ---------------------------
