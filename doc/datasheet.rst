@@ -105,7 +105,7 @@ a clock.
 
 A threshold code k sets k x 3.016 mV at the chain output at tt. The span is
 iref times rppd and the chain gain is Rf times resistor ratios, so the
-threshold referred to the input follows iref. Code 12 lies nearest 0.9 uA at
+threshold referred to the input follows iref. Code 14 lies nearest 0.9 uA at
 tt (walk bench).
 
 4. Characteristics
