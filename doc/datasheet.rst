@@ -118,6 +118,10 @@ above the tables.
 
 .. results begin
 
+The table is filled by scripts/results_table.tcl from the spec/table.md of
+a complete sign-off run. The run of this revision had not finished when it
+was committed.
+
 .. results end
 
 5. Compensation tables

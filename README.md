@@ -36,6 +36,7 @@ extracted. The first table is the receiver macro, the second the drawn core
 alone.
 
 <!-- results begin -->
+The tables are filled by `tclsh scripts/results_table.tcl NOTE build/signoff/bomlix/spec/table.md build/signoff/rx_core/spec/table.md` after a complete run of `make test`. The run of this revision had not finished when it was committed, so no table stands here yet; the per-corner figures of the runs that had finished are in doc/design_failures.rst (entries 14 and 16) and in the datasheet's compensation tables.
 <!-- results end -->
 
 ## Use
