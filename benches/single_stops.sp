@@ -20,9 +20,9 @@ vpd pd_src 0 pwl(0 {vddd} 10n {vddd} 10.1n 0)
 iramp_a 0 apd pwl(0 0 {ramp_a} 0 {ramp_a+60n} {search*1.2u} {ramp_a+65n} 0)
 iramp_b 0 apd pwl(0 0 {ramp_b} 0 {ramp_b+90n} {search*1.8u} {ramp_b+95n} 0)
 
-* White input current, held 0.5 ns a sample, from 250 ns. 150 nA rms gives
-* about 4.8 mV rms at the chain output at ss_hot, as chain_noise does; the
-* post script prints the figure that each run measures.
+* White input current, held 0.5 ns a sample, from 250 ns. 150 nA rms gave
+* 4.25 mV rms at the chain output at ss_hot, against 4.84 mV from chain_noise;
+* the post script prints the figure that each run measures.
 inoise 0 apd dc 0 trrandom(2 0.5n 250n {(1-search)*150n} 0)
 ipulse 0 apd pulse(0 {(1-search)*1.8u} {first} 1.5n 1.5n 1.5n {spacing})
 
