@@ -131,3 +131,23 @@ test: netlists cosim rtl-check unit layout signoff
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI (make -j4 crossed)
+# ----------------------------------------------------------------------------
+
+CROSSED_CONFIG  := benches/crossed/crossed.toml
+CROSSED_CORNERS := ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_low ff_hot_low_wcs ss_cold_high
+CROSSED_BENCHES := chain_ac tia_loop offset_loop startup threshold_codes function
+CROSSED_LOGS    := $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),build/crossed/$(b).$(c).log))
+
+.PHONY: crossed
+
+crossed: $(CROSSED_LOGS)
+	@cat $(CROSSED_LOGS) | grep -E '^[a-z_]+ [a-z_0-9]+:|^row ' > build/crossed/summary.txt || true
+	@cat build/crossed/summary.txt
+
+build/crossed/%.log: netlists cosim $(CORE_EXTRACTED)
+	@mkdir -p build/crossed
+	-signoff sim $(CROSSED_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
+	    --out build/crossed/$* > $@ 2>&1
