@@ -16,7 +16,7 @@ COSIM_LIB  := build/rx_sequencer.so
 
 SCHEMATICS := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 
-.PHONY: all netlists cosim main test unit rtl-check signoff pending sim blocks clean
+.PHONY: all netlists cosim main test unit rtl-check sequencer-bench sequencer-reset signoff pending sim blocks clean
 
 all: main
 
@@ -110,6 +110,23 @@ blocks: netlists
 rtl-check:
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/rx_sequencer.vvp rtl/rx_sequencer.sv
+
+# ----------------------------------------------------------------------------
+# Sequencer in Icarus
+# ----------------------------------------------------------------------------
+
+# Both compile on every call, so a patched copy of the RTL never runs stale.
+sequencer-bench:
+	@mkdir -p build/tb
+	iverilog -g2012 -Wall -o build/tb/rx_sequencer_tb.vvp \
+	    rtl/rx_sequencer.sv rtl/rx_model.sv tb/rx_sequencer_tb.sv
+	vvp -n build/tb/rx_sequencer_tb.vvp
+
+sequencer-reset:
+	@mkdir -p build/tb
+	iverilog -g2012 -Wall -o build/tb/rx_sequencer_reset_tb.vvp \
+	    rtl/rx_sequencer.sv tb/rx_sequencer_reset_tb.sv
+	vvp -n build/tb/rx_sequencer_reset_tb.vvp
 
 unit: netlists
 	tclsh tests/run.tcl

@@ -49,6 +49,8 @@ Two commands serve a fresh machine:
 | `make test` | everything CI runs: netlists, the sequencer build, an Icarus compile of the RTL, the measurement tests and `signoff run` on every configuration in signoff/, with signoff/pending printed first |
 
 `make sim BENCH=walk CORNER=ss_hot` runs one bench at one corner.
+`make sequencer-bench` runs the self-checking sequencer testbench around the real-number model in Icarus.
+`make sequencer-reset` runs the Icarus reset test of the sequencer.
 
 The project needs `signoff`, the sign-off command of this machine, besides
 xschem, ngspice with d_cosim, Verilator, Icarus Verilog, tclsh with tcllib
