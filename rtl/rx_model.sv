@@ -243,6 +243,7 @@ module rx_model #(
             chain_v     = 0.0;
             chain_slope = 0.0;
             correction  = 0.0;
+            output_v    = 0.0;
             preamp_l    = -comparator_swing;
             preamp_u    = -comparator_swing;
             decide_l    = 1'b0;

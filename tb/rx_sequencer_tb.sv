@@ -321,6 +321,38 @@ module rx_sequencer_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Pulse straddling unmask_req
+    // ------------------------------------------------------------------------
+
+    task automatic test_unmask_in_pulse();
+        real rest_at;
+
+        bias_cycles = 4;
+        amp_cycles  = 18;
+        release_pd();
+        wait_edge(4 + 4 + 18);
+        #(PERIOD - 3.0);
+        clear_stops();
+        fork
+            pulse(100.0e-6);
+            begin
+                wait (dut.unmask_req === 1'b1);
+                check(dut.compl === 1'b1, "pulse did not straddle unmask_req");
+                wait (dut.compl_d === 1'b0);
+                rest_at = $realtime;
+            end
+        join
+        wait (ready === 1'b1);
+        #0.1;
+        check(ready_rise > rest_at, "ready rose before the comparators rested");
+        #30.0;
+        check(stop1_edges == 0 && stop2_edges == 0 && stop3_edges == 0, "straddling pulse gave a stop edge");
+        assert_pd();
+        #(12 * PERIOD);
+        $display("pulse across unmask_req: ready %0.2f ns after comp L rested", ready_rise - rest_at);
+    endtask
+
+    // ------------------------------------------------------------------------
     // Comparator held high through power-down, clock stopped
     // ------------------------------------------------------------------------
 
@@ -522,6 +554,7 @@ module rx_sequencer_tb;
         test_every_count();
         test_powerdown_states();
         test_pd_in_pulse();
+        test_unmask_in_pulse();
         test_held_comparator();
         test_offset_loop();
         test_sweep();
