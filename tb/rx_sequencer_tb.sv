@@ -141,13 +141,15 @@ module rx_sequencer_tb;
     endtask
 
     // pd moves a fixed-seed time after a clock edge, never on one
-    int seed = 20261220;
+    int  seed = 20261220;
+    real release_at;
 
     task automatic release_pd();
         @(posedge clk);
         #(1.0 + ($urandom(seed) % 800) / 100.0);
         seed++;
         pd = 1'b0;
+        release_at = $realtime;
     endtask
 
     task automatic assert_pd();
@@ -204,6 +206,8 @@ module rx_sequencer_tb;
               {"ready not within 1 ns of unmask_req, ", where});
         check(dut.bias_req === 1'b1 && dut.amp_req === 1'b1 && dut.acquire === 1'b0,
               {"enables not held in ready, ", where});
+        if (bias_code == 4 && amp_code == 18)
+            $display("wake-up at 4 and 18 cycles: ready %0.2f ns after pd release", ready_rise - release_at);
     endtask
 
     task automatic test_every_count();
