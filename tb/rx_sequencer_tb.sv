@@ -272,7 +272,25 @@ module rx_sequencer_tb;
         #(10 * PERIOD);
         inp = 0.0;
         #(10 * PERIOD);
-        $display("power-down checked in 9 states");
+
+        // acquisition frozen by an echo after arming
+        release_pd();
+        wait_edge(19);
+        #1.0;
+        fork
+            pulse(9.0e-6);
+            begin
+                wait (dut.compl === 1'b1);
+                #0.5;
+                check(dut.acquire === 1'b0 && dut.amp_req === 1'b1, "echo did not freeze the loop");
+                pd = 1'b1;
+                #0.5;
+                sequencer_outputs_low("acquisition, frozen");
+            end
+        join
+        #(10 * PERIOD);
+        check(ready === 1'b0 && dut.bias_en === 1'b0, "frozen power-down did not complete");
+        $display("power-down checked in 10 states");
     endtask
 
     // ------------------------------------------------------------------------
