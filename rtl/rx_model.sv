@@ -2,9 +2,10 @@
 // rx_model.sv  Real-number model of the receiver macro
 // ----------------------------------------------------------------------------
 
-// inp and inn carry the photocurrent in amperes as a level. The model moves
-// the current to each new level over transition_time, so the bench pulse of
-// amplitude A is inp = A for 3 ns, then inp = 0. Supplies are in volts.
+// inp and inn carry the currents into the two inputs in amperes, as levels,
+// and the chain amplifies their difference. The model moves the current to
+// each new level over transition_time, so the bench pulse of amplitude A is
+// inp = A for 3 ns, then inp = 0. Supplies are in volts.
 // Parameters are in SI units with their tt values; delays are converted to
 // the 1 ns time unit.
 //
