@@ -202,8 +202,7 @@ and 5.8 fF now. The TIA outputs carry 113 fF (tp) and 116 fF (tn), of which
 The following table gives the chain with rx_core extracted against the
 schematic, which carries the wire load estimates (chain_ac).
 
-======== =============== =
-
+======== =============== ===============
 Corner   Extracted (MHz) Schematic (MHz)
 ======== =============== ===============
 tt       339             360
@@ -266,7 +265,6 @@ saturation at -40 C. The same deck now leaves 3.7 mV at ss_cold and 3.6 mV
 at ff_hot for 60 mV, set by the gain of about 20 of the sense OTA, and
 uses 73 mV of the hold-capacitor swing. The loop crosses at 9 MHz with
 71 degrees of phase margin at ss_cold (offset_loop).
-=======
 18. Bias and threshold wake-up
 ------------------------------
 
@@ -346,7 +344,6 @@ With these blocks the whole macro wakes in 292.8 ns at ss_hot with 38 mV of
 chain offset, against 323 ns before, with 1.83 mV of settling error and no
 masked edge (wakeup, schematic). At tt the function bench passes with ready
 262.6 ns after pd release (function, schematic).
-=======
 19. Comparator redesign, not adopted
 ------------------------------------
 
@@ -433,3 +430,27 @@ comparator is kept. With the new chain it gives 1.81 ns of walk at ss_hot
 with both orders monotonic (walk, ss_hot). The redesign needs a
 preamplifier gain that does not halve with temperature, or hysteresis set
 against it, and a faster latch, before it can return.
+
+20. Single stops at tt
+----------------------
+
+The single-stop bench counted all 30 pulses of 1.8 uA as misses at tt
+(single_stops, tt, CI run of the previous revision). Each pulse gave
+exactly one stop1 and one stop2, and also one stop3. The chain output
+peaked at 110 mV with its noise, above the upper threshold at code 30
+(about 90 mV), so stop3 was a true crossing of the upper threshold. At
+ss_hot the peak was 96 mV and no stop3 fired. The bench now sets the upper
+threshold at code 63, far above the pulse, so the row judges the lower
+comparator's edges in noise, as intended.
+
+21. Planted circuit fault against the extraction
+------------------------------------------------
+
+The planted fault halved the length of the TIA feedback resistors in the
+schematic. Once rx_core was simulated as its extraction, the fault run
+refused the patched copy, because the schematic no longer matched the
+layout, and the check failed with no figure. The planted circuit fault now
+sits in a block that stays a schematic. It wires the gate of the second
+start-up pull-up of rx_bias to bias_en instead of its inverse, and the
+constant-gm core then never leaves its zero-current state on release from
+power-down (startup, tt: started 0, core current 0.01 uA).
