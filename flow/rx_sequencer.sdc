@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# rx_sequencer.sdc  Sequencer clock and port constraints
+# ----------------------------------------------------------------------------
+
+source /opt/signoff/sdc.tcl
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+
+create_clock -name clk -period 10.0 [get_ports clk]
+set_clock_uncertainty -setup 0.2  [get_clocks clk]
+set_clock_uncertainty -hold  0.05 [get_clocks clk]
+set_clock_transition 0.1 [get_clocks clk]
+
+# ----------------------------------------------------------------------------
+# Drivers, loads and derate
+# ----------------------------------------------------------------------------
+
+set inputs  [list [get_ports pd] [get_ports bias_cycles*] [get_ports amp_cycles*] [get_ports comp_l]]
+set outputs [all_outputs]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 $outputs
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ----------------------------------------------------------------------------
+# Port budgets
+# ----------------------------------------------------------------------------
+
+# Budgets count from the registers' mean clock arrival once the tree is
+# built, so the SDC is read again after clock tree synthesis.
+set outside [at_mean_arrival clk]
+set_input_delay  {*}$outside -max 2.0 $inputs
+set_input_delay  {*}$outside -min 0.1 $inputs
+set_output_delay {*}$outside -max 2.0 $outputs
+set_output_delay {*}$outside -min 0.0 $outputs
