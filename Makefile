@@ -16,7 +16,7 @@ COSIM_LIB  := build/rx_sequencer.so
 
 SCHEMATICS := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 
-.PHONY: all netlists cosim main test unit rtl-check signoff pending sim blocks clean
+.PHONY: all netlists cosim main test unit rtl-check signoff pending sim blocks flow clean
 
 all: main
 
@@ -106,6 +106,9 @@ blocks: netlists
 	        || { echo "$$name failed, see build/blocks/$$name/run.log"; exit 1; }; \
 	    grep -E '^[a-z_0-9]+ *= ' build/blocks/$$name/run.log || true; \
 	done
+
+flow:
+	tclsh flow/sequencer_flow.tcl
 
 rtl-check:
 	@mkdir -p build/rtl

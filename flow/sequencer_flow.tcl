@@ -32,12 +32,13 @@ if {[info commands ::ord::get_db] ne ""} {
     source [file join $platform setRC.tcl]
 
     # One rule set serves both corners, so its result is scaled to the
-    # maximum and minimum RC (11 % either side of nominal).
+    # maximum and minimum RC (11 % either side of nominal). Each adjust_rc
+    # scales the extracted values, not the last adjusted ones.
     define_process_corner -ext_model_index 0 X
     extract_parasitics -ext_model_file [file join $platform rcx_patterns.rules]
     adjust_rc -res_factor 1.11 -cc_factor 1.11 -gndc_factor 1.11
     write_spef [file join $work slow.spef]
-    adjust_rc -res_factor 0.8018 -cc_factor 0.8018 -gndc_factor 0.8018
+    adjust_rc -res_factor 0.89 -cc_factor 0.89 -gndc_factor 0.89
     write_spef [file join $work fast.spef]
     read_spef -corner slow [file join $work slow.spef]
     read_spef -corner fast [file join $work fast.spef]
@@ -77,11 +78,16 @@ proc tail {path} {
 
 file mkdir $work
 
-# config.mk is rewritten only when it changes, or make reruns every step
+# The stock Makefile does not rebuild a step whose settings changed, so a
+# changed config.mk starts the flow afresh. An unchanged one is left alone
+# and make reruns only what the sources touch.
 set config [file join $work config.mk]
 set template [read_text [file join $root flow config.mk.in]]
 set content [string map [list @ROOT@ $root] $template]
 if {![file exists $config] || [read_text $config] ne $content} {
+    foreach folder {logs objects reports results} {
+        file delete -force [file join $work $folder]
+    }
     set channel [open $config w]
     puts -nonewline $channel $content
     close $channel
@@ -90,6 +96,9 @@ if {![file exists $config] || [read_text $config] ne $content} {
 # ----------------------------------------------------------------------------
 # Synthesis to detailed routing
 # ----------------------------------------------------------------------------
+
+# Yosys keeps its history under HOME unless told otherwise
+set env(XDG_STATE_HOME) [file join $work state]
 
 set make_log [file join $work make.log]
 if {[catch {exec make -f [file join $flow_home Makefile] \

@@ -49,6 +49,7 @@ Two commands serve a fresh machine:
 | `make test` | everything CI runs: netlists, the sequencer build, an Icarus compile of the RTL, the measurement tests and `signoff run` on every configuration in signoff/, with signoff/pending printed first |
 
 `make sim BENCH=walk CORNER=ss_hot` runs one bench at one corner.
+`make flow` takes the sequencer through the stock OpenROAD flow and prints its worst slack and router violations.
 
 The project needs `signoff`, the sign-off command of this machine, besides
 xschem, ngspice with d_cosim, Verilator, Icarus Verilog, tclsh with tcllib
