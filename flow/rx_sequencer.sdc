@@ -17,7 +17,7 @@ set_clock_transition 0.1 [get_clocks clk]
 # Drivers, loads and derate
 # ----------------------------------------------------------------------------
 
-set inputs  [list [get_ports pd] [get_ports bias_cycles*] [get_ports amp_cycles*] [get_ports comp_l]]
+set inputs  [all_inputs -no_clocks]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

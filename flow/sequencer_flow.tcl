@@ -49,6 +49,7 @@ if {[info commands ::ord::get_db] ne ""} {
         report_checks -corner $corner -path_delay max -format full_clock_expanded
         report_checks -corner $corner -path_delay min -format full_clock_expanded
     }
+    check_setup -verbose
     report_check_types -max_slew -max_capacitance -max_fanout -violators
     exit 0
 }
@@ -76,21 +77,30 @@ proc tail {path} {
     return [join [lrange [split [read_text $path] \n] end-30 end] \n]
 }
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 file mkdir $work
 
-# The stock Makefile does not rebuild a step whose settings changed, so a
-# changed config.mk starts the flow afresh. An unchanged one is left alone
-# and make reruns only what the sources touch.
+# The stock Makefile does not rebuild a step whose settings or hook scripts
+# changed, so a change in either starts the flow afresh. Otherwise config.mk
+# is left alone and make reruns only what the RTL or the SDC touch.
 set config [file join $work config.mk]
-set template [read_text [file join $root flow config.mk.in]]
-set content [string map [list @ROOT@ $root] $template]
-if {![file exists $config] || [read_text $config] ne $content} {
+set stamp [file join $work settings.stamp]
+set content [string map [list @ROOT@ $root] [read_text [file join $root flow config.mk.in]]]
+set settings $content
+foreach hook {post_cts.tcl make_tracks.tcl fastroute.tcl} {
+    append settings [read_text [file join $root flow $hook]]
+}
+if {![file exists $stamp] || [read_text $stamp] ne $settings} {
     foreach folder {logs objects reports results} {
         file delete -force [file join $work $folder]
     }
-    set channel [open $config w]
-    puts -nonewline $channel $content
-    close $channel
+    write_text $config $content
+    write_text $stamp $settings
 }
 
 # ----------------------------------------------------------------------------
