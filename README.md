@@ -51,6 +51,7 @@ Two commands serve a fresh machine:
 `make sim BENCH=walk CORNER=ss_hot` runs one bench at one corner.
 `make sequencer-bench` runs the self-checking sequencer testbench around the real-number model in Icarus.
 `make sequencer-reset` runs the Icarus reset test of the sequencer.
+`make flow` takes the sequencer through the stock OpenROAD flow and prints its worst slack and router violations.
 
 The project needs `signoff`, the sign-off command of this machine, besides
 xschem, ngspice with d_cosim, Verilator, Icarus Verilog, tclsh with tcllib
