@@ -171,3 +171,22 @@ build/crossed/%.log: netlists cosim $(CORE_EXTRACTED)
 	@mkdir -p build/crossed
 	-signoff sim $(CROSSED_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
 	    --out build/crossed/$* > $@ 2>&1
+
+# ----------------------------------------------------------------------------
+# Datasheet figures outside CI
+# ----------------------------------------------------------------------------
+
+DATASHEET_CONFIG := benches/datasheet/datasheet.toml
+
+.PHONY: block-current plots
+
+# supply current by block at every corner
+block-current: netlists $(CORE_EXTRACTED)
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    signoff sim $(DATASHEET_CONFIG) block_current --corner $$corner -j 1 \
+	        --out build/datasheet/block_current_$$corner | grep '^block_current'; \
+	done
+
+# datasheet curves from the last complete sign-off run
+plots:
+	tclsh scripts/datasheet_plots.tcl build/signoff/bomlix doc

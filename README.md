@@ -52,6 +52,8 @@ Two commands serve a fresh machine:
 `make sequencer-bench` runs the self-checking sequencer testbench around the real-number model in Icarus.
 `make sequencer-reset` runs the Icarus reset test of the sequencer.
 `make flow` takes the sequencer through the stock OpenROAD flow and prints its worst slack and router violations.
+`make -j4 crossed` runs each block's shortest bench at the crossed corners of doc/crossed_corners.rst, outside CI.
+`make block-current` prints the supply current of each analog block at every corner, and `make plots` draws the datasheet's curves from the last complete sign-off run with gnuplot; both run outside CI.
 
 The project needs `signoff`, the sign-off command of this machine, besides
 xschem, ngspice with d_cosim, Verilator, Icarus Verilog, tclsh with tcllib
@@ -71,4 +73,4 @@ item stands in signoff/pending with its reason.
 | scripts/ | Tcl: netlist checks, waveform measurements, finger merging of the extraction, results tables |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
-| doc/ | datasheet, design review and design failures |
+| doc/ | datasheet, design review, design failures and crossed corners |
