@@ -66,11 +66,13 @@ item stands in signoff/pending with its reason.
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic and symbol a block, and the top bomlix_rx |
-| rtl/ | the sequencer in SystemVerilog and its vector wrapper for d_cosim |
+| rtl/ | the sequencer in SystemVerilog, its vector wrapper for d_cosim and the real-number model of the macro |
+| tb/ | the Icarus testbench of the sequencer around the model, and its reset test |
+| flow/ | the OpenROAD flow script of the sequencer, its SDC and settings |
 | spice/ | the sequencer's d_cosim subcircuit |
 | layout/ | the Magic script that draws rx_core, and its KLayout post-steps |
-| benches/ | the ngspice decks, the shared board file and the post scripts |
-| scripts/ | Tcl: netlist checks, waveform measurements, finger merging of the extraction, results tables |
+| benches/ | the ngspice decks, the shared board file, the post scripts, and the configurations of the crossed corners and datasheet runs outside CI |
+| scripts/ | Tcl: netlist checks, waveform measurements, finger merging of the extraction, results tables and datasheet curves |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design failures and crossed corners |
