@@ -487,3 +487,16 @@ C {lab_pin.sym} 5970 -270 0 1 {name=l347 lab=dacu_sw,dacl_sw}
 C {lab_pin.sym} 5970 -300 0 1 {name=l348 lab=vssa}
 T {DAC sinks off during the boost, 5 mV drop} 5910 -255 0 0 0.2 0.2 {}
 
+
+T {-- String hold ---------------------} 6200 -720 0 0 0.3 0.3 {}
+T {In power-down MNDH draws a trickle through each DAC string. With
+no string current every tap and tree node of both DACs sat at vdda,
+held apart only by leakage, and at ss_cold the operating point of
+the whole macro did not converge from its power-down state.} 6200 -100 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -180 0 0 {name=MNDH[1:0] l=80u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6220 -210 0 1 {name=l349 lab=idac_u,idac_l}
+C {lab_pin.sym} 6180 -180 0 0 {name=l350 lab=bias_en_b}
+C {lab_pin.sym} 6220 -150 0 1 {name=l351 lab=vssa}
+C {lab_pin.sym} 6220 -180 0 1 {name=l352 lab=vssa}
+T {long and narrow, a trickle near 0.3 uA at every corner} 6160 -135 0 0 0.2 0.2 {}
