@@ -487,16 +487,30 @@ C {lab_pin.sym} 5970 -270 0 1 {name=l347 lab=dacu_sw,dacl_sw}
 C {lab_pin.sym} 5970 -300 0 1 {name=l348 lab=vssa}
 T {DAC sinks off during the boost, 5 mV drop} 5910 -255 0 0 0.2 0.2 {}
 
+T {-- String hold ----------------------------------} 6200 -720 0 0 0.3 0.3 {}
+T {In power-down each DAC string carries a trickle to vssa. With no
+string current every tap and tree node of both DACs sat at vdda,
+and at ss_cold the operating point of the whole macro did not
+converge from its power-down state. The hold devices have their
+own inverter, because their gates would slow bias_en_b.} 6200 -20 0 0 0.2 0.2 {}
 
-T {-- String hold ---------------------} 6200 -720 0 0 0.3 0.3 {}
-T {In power-down MNDH draws a trickle through each DAC string. With
-no string current every tap and tree node of both DACs sat at vdda,
-held apart only by leakage, and at ss_cold the operating point of
-the whole macro did not converge from its power-down state.} 6200 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6200 -600 0 0 {name=MHP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6220 -630 0 1 {name=l349 lab=vdda}
+C {lab_pin.sym} 6180 -600 0 0 {name=l350 lab=bias_en}
+C {lab_pin.sym} 6220 -570 0 1 {name=l351 lab=hold_en}
+C {lab_pin.sym} 6220 -600 0 1 {name=l352 lab=vdda}
+T {minimum size, static load} 6160 -555 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -300 0 0 {name=MHN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6220 -330 0 1 {name=l353 lab=hold_en}
+C {lab_pin.sym} 6180 -300 0 0 {name=l354 lab=bias_en}
+C {lab_pin.sym} 6220 -270 0 1 {name=l355 lab=vssa}
+C {lab_pin.sym} 6220 -300 0 1 {name=l356 lab=vssa}
+T {single device, a stack midpoint would float} 6160 -255 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -180 0 0 {name=MNDH[1:0] l=80u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6220 -210 0 1 {name=l349 lab=idac_u,idac_l}
-C {lab_pin.sym} 6180 -180 0 0 {name=l350 lab=bias_en_b}
-C {lab_pin.sym} 6220 -150 0 1 {name=l351 lab=vssa}
-C {lab_pin.sym} 6220 -180 0 1 {name=l352 lab=vssa}
-T {long and narrow, a trickle near 0.3 uA at every corner} 6160 -135 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6220 -210 0 1 {name=l357 lab=idac_u,idac_l}
+C {lab_pin.sym} 6180 -180 0 0 {name=l358 lab=hold_en}
+C {lab_pin.sym} 6220 -150 0 1 {name=l359 lab=vssa}
+C {lab_pin.sym} 6220 -180 0 1 {name=l360 lab=vssa}
+T {long and narrow, a trickle that varies little over corners} 6160 -135 0 0 0.2 0.2 {}

@@ -20,9 +20,10 @@ T {Each output reaches its tap through two switches, a group
 switch from the low three code bits and a column switch from
 the high three, so the differential path is about 6 kOhm.
 CD across the outputs takes the charge that the comparator
-input pair couples in. The predecoders are NAND3 gates with
-every device doubled in series, so each path from vdda holds
-two off devices whatever the code.} 400 600 0 0 0.2 0.2 {}
+input pair couples in. The predecoders use single devices. With
+every device doubled in series, the stack midpoints were held
+by leakage alone, and at ss_cold the operating point of the
+whole macro failed among them.} 400 600 0 0 0.2 0.2 {}
 
 C {ipin.sym} -900 -700 0 0 {name=p1 lab=code[5:0]}
 C {opin.sym} -860 -560 0 0 {name=p2 lab=thp}
@@ -46,201 +47,103 @@ C {lab_pin.sym} -300 -130 0 0 {name=l5 lab=idac}
 C {lab_pin.sym} -300 -70 0 0 {name=l6 lab=vssa}
 T {route to bias cell} -280 -150 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 200 0 0 {name=MIP1[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -520 200 0 0 {name=l7 lab=code[5:0]}
-C {lab_pin.sym} -480 170 0 0 {name=l8 lab=vdda}
-C {lab_pin.sym} -480 230 0 0 {name=l9 lab=pstack[5:0]}
-C {lab_pin.sym} -480 200 0 0 {name=l10 lab=vdda}
-T {drives gates only, stacked for power-down} -520 245 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 300 0 0 {name=MIP2[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 300 0 0 {name=MIP[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 300 0 0 {name=l11 lab=code[5:0]}
-C {lab_pin.sym} -480 270 0 0 {name=l12 lab=pstack[5:0]}
+C {lab_pin.sym} -480 270 0 0 {name=l12 lab=vdda}
 C {lab_pin.sym} -480 330 0 0 {name=l13 lab=code_n[5:0]}
 C {lab_pin.sym} -480 300 0 0 {name=l14 lab=vdda}
-T {drives gates only, stacked for power-down} -520 345 0 0 0.2 0.2 {}
+T {minimum size, drives gates only} -520 345 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 400 0 0 {name=MIN2[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 400 0 0 {name=MIN[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -520 400 0 0 {name=l15 lab=code[5:0]}
 C {lab_pin.sym} -480 370 0 0 {name=l16 lab=code_n[5:0]}
-C {lab_pin.sym} -480 430 0 0 {name=l17 lab=nstack[5:0]}
+C {lab_pin.sym} -480 430 0 0 {name=l17 lab=vssa}
 C {lab_pin.sym} -480 400 0 0 {name=l18 lab=vssa}
-T {drives gates only, stacked for power-down} -520 445 0 0 0.2 0.2 {}
+T {minimum size, drives gates only} -520 445 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 500 0 0 {name=MIN1[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -520 500 0 0 {name=l19 lab=code[5:0]}
-C {lab_pin.sym} -480 470 0 0 {name=l20 lab=nstack[5:0]}
-C {lab_pin.sym} -480 530 0 0 {name=l21 lab=vssa}
-C {lab_pin.sym} -480 500 0 0 {name=l22 lab=vssa}
-T {drives gates only, stacked for power-down} -520 545 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 800 0 0 {name=MAP01[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -520 800 0 0 {name=l23 lab=code[0],code_n[0],code[0],code_n[0],code[0],code_n[0],code[0],code_n[0]}
-C {lab_pin.sym} -480 770 0 0 {name=l24 lab=vdda}
-C {lab_pin.sym} -480 830 0 0 {name=l25 lab=a_p0[7:0]}
-C {lab_pin.sym} -480 800 0 0 {name=l26 lab=vdda}
-T {NAND3 pull-up, stacked} -520 845 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 920 0 0 {name=MAP02[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 920 0 0 {name=MAP0[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 920 0 0 {name=l27 lab=code[0],code_n[0],code[0],code_n[0],code[0],code_n[0],code[0],code_n[0]}
-C {lab_pin.sym} -480 890 0 0 {name=l28 lab=a_p0[7:0]}
+C {lab_pin.sym} -480 890 0 0 {name=l28 lab=vdda}
 C {lab_pin.sym} -480 950 0 0 {name=l29 lab=asel_b[7:0]}
 C {lab_pin.sym} -480 920 0 0 {name=l30 lab=vdda}
-T {same as MAP01} -520 965 0 0 0.2 0.2 {}
+T {NAND3 pull-up} -520 965 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -250 800 0 0 {name=MAP11[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -270 800 0 0 {name=l31 lab=code[1],code[1],code_n[1],code_n[1],code[1],code[1],code_n[1],code_n[1]}
-C {lab_pin.sym} -230 770 0 0 {name=l32 lab=vdda}
-C {lab_pin.sym} -230 830 0 0 {name=l33 lab=a_p1[7:0]}
-C {lab_pin.sym} -230 800 0 0 {name=l34 lab=vdda}
-T {NAND3 pull-up, stacked} -270 845 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} -250 920 0 0 {name=MAP12[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 920 0 0 {name=MAP1[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -270 920 0 0 {name=l35 lab=code[1],code[1],code_n[1],code_n[1],code[1],code[1],code_n[1],code_n[1]}
-C {lab_pin.sym} -230 890 0 0 {name=l36 lab=a_p1[7:0]}
+C {lab_pin.sym} -230 890 0 0 {name=l36 lab=vdda}
 C {lab_pin.sym} -230 950 0 0 {name=l37 lab=asel_b[7:0]}
 C {lab_pin.sym} -230 920 0 0 {name=l38 lab=vdda}
-T {same as MAP11} -270 965 0 0 0.2 0.2 {}
+T {NAND3 pull-up} -270 965 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MAP21[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 800 0 0 {name=l39 lab=code[2],code[2],code[2],code[2],code_n[2],code_n[2],code_n[2],code_n[2]}
-C {lab_pin.sym} 20 770 0 0 {name=l40 lab=vdda}
-C {lab_pin.sym} 20 830 0 0 {name=l41 lab=a_p2[7:0]}
-C {lab_pin.sym} 20 800 0 0 {name=l42 lab=vdda}
-T {NAND3 pull-up, stacked} -20 845 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=MAP22[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=MAP2[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 920 0 0 {name=l43 lab=code[2],code[2],code[2],code[2],code_n[2],code_n[2],code_n[2],code_n[2]}
-C {lab_pin.sym} 20 890 0 0 {name=l44 lab=a_p2[7:0]}
+C {lab_pin.sym} 20 890 0 0 {name=l44 lab=vdda}
 C {lab_pin.sym} 20 950 0 0 {name=l45 lab=asel_b[7:0]}
 C {lab_pin.sym} 20 920 0 0 {name=l46 lab=vdda}
-T {same as MAP21} -20 965 0 0 0.2 0.2 {}
+T {NAND3 pull-up} -20 965 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 1100 0 0 {name=MAN0[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -520 1100 0 0 {name=l47 lab=code[0],code_n[0],code[0],code_n[0],code[0],code_n[0],code[0],code_n[0]}
 C {lab_pin.sym} -480 1070 0 0 {name=l48 lab=asel_b[7:0]}
 C {lab_pin.sym} -480 1130 0 0 {name=l49 lab=a_n0[7:0]}
 C {lab_pin.sym} -480 1100 0 0 {name=l50 lab=vssa}
-T {NAND3 stack, each input twice} -520 1145 0 0 0.2 0.2 {}
+T {NAND3 stack} -520 1145 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 1100 0 0 {name=MAN1[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -270 1100 0 0 {name=l51 lab=code[0],code_n[0],code[0],code_n[0],code[0],code_n[0],code[0],code_n[0]}
-C {lab_pin.sym} -230 1070 0 0 {name=l52 lab=a_n0[7:0]}
-C {lab_pin.sym} -230 1130 0 0 {name=l53 lab=a_n1[7:0]}
-C {lab_pin.sym} -230 1100 0 0 {name=l54 lab=vssa}
-T {NAND3 stack, each input twice} -270 1145 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MAN2[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MAN1[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=l55 lab=code[1],code[1],code_n[1],code_n[1],code[1],code[1],code_n[1],code_n[1]}
-C {lab_pin.sym} 20 1070 0 0 {name=l56 lab=a_n1[7:0]}
-C {lab_pin.sym} 20 1130 0 0 {name=l57 lab=a_n2[7:0]}
+C {lab_pin.sym} 20 1070 0 0 {name=l56 lab=a_n0[7:0]}
+C {lab_pin.sym} 20 1130 0 0 {name=l57 lab=a_n1[7:0]}
 C {lab_pin.sym} 20 1100 0 0 {name=l58 lab=vssa}
-T {NAND3 stack, each input twice} -20 1145 0 0 0.2 0.2 {}
+T {NAND3 stack} -20 1145 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 1100 0 0 {name=MAN3[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 230 1100 0 0 {name=l59 lab=code[1],code[1],code_n[1],code_n[1],code[1],code[1],code_n[1],code_n[1]}
-C {lab_pin.sym} 270 1070 0 0 {name=l60 lab=a_n2[7:0]}
-C {lab_pin.sym} 270 1130 0 0 {name=l61 lab=a_n3[7:0]}
-C {lab_pin.sym} 270 1100 0 0 {name=l62 lab=vssa}
-T {NAND3 stack, each input twice} 230 1145 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=MAN4[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=MAN2[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1100 0 0 {name=l63 lab=code[2],code[2],code[2],code[2],code_n[2],code_n[2],code_n[2],code_n[2]}
-C {lab_pin.sym} 520 1070 0 0 {name=l64 lab=a_n3[7:0]}
-C {lab_pin.sym} 520 1130 0 0 {name=l65 lab=a_n4[7:0]}
+C {lab_pin.sym} 520 1070 0 0 {name=l64 lab=a_n1[7:0]}
+C {lab_pin.sym} 520 1130 0 0 {name=l65 lab=vssa}
 C {lab_pin.sym} 520 1100 0 0 {name=l66 lab=vssa}
-T {NAND3 stack, each input twice} 480 1145 0 0 0.2 0.2 {}
+T {NAND3 stack} 480 1145 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 1100 0 0 {name=MAN5[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 730 1100 0 0 {name=l67 lab=code[2],code[2],code[2],code[2],code_n[2],code_n[2],code_n[2],code_n[2]}
-C {lab_pin.sym} 770 1070 0 0 {name=l68 lab=a_n4[7:0]}
-C {lab_pin.sym} 770 1130 0 0 {name=l69 lab=vssa}
-C {lab_pin.sym} 770 1100 0 0 {name=l70 lab=vssa}
-T {NAND3 stack, each input twice} 730 1145 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 1400 0 0 {name=MBP01[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -520 1400 0 0 {name=l71 lab=code[3],code_n[3],code[3],code_n[3],code[3],code_n[3],code[3],code_n[3]}
-C {lab_pin.sym} -480 1370 0 0 {name=l72 lab=vdda}
-C {lab_pin.sym} -480 1430 0 0 {name=l73 lab=b_p0[7:0]}
-C {lab_pin.sym} -480 1400 0 0 {name=l74 lab=vdda}
-T {NAND3 pull-up, stacked} -520 1445 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 1520 0 0 {name=MBP02[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 1520 0 0 {name=MBP0[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 1520 0 0 {name=l75 lab=code[3],code_n[3],code[3],code_n[3],code[3],code_n[3],code[3],code_n[3]}
-C {lab_pin.sym} -480 1490 0 0 {name=l76 lab=b_p0[7:0]}
+C {lab_pin.sym} -480 1490 0 0 {name=l76 lab=vdda}
 C {lab_pin.sym} -480 1550 0 0 {name=l77 lab=bsel_b[7:0]}
 C {lab_pin.sym} -480 1520 0 0 {name=l78 lab=vdda}
-T {same as MBP01} -520 1565 0 0 0.2 0.2 {}
+T {NAND3 pull-up} -520 1565 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -250 1400 0 0 {name=MBP11[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -270 1400 0 0 {name=l79 lab=code[4],code[4],code_n[4],code_n[4],code[4],code[4],code_n[4],code_n[4]}
-C {lab_pin.sym} -230 1370 0 0 {name=l80 lab=vdda}
-C {lab_pin.sym} -230 1430 0 0 {name=l81 lab=b_p1[7:0]}
-C {lab_pin.sym} -230 1400 0 0 {name=l82 lab=vdda}
-T {NAND3 pull-up, stacked} -270 1445 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} -250 1520 0 0 {name=MBP12[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 1520 0 0 {name=MBP1[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -270 1520 0 0 {name=l83 lab=code[4],code[4],code_n[4],code_n[4],code[4],code[4],code_n[4],code_n[4]}
-C {lab_pin.sym} -230 1490 0 0 {name=l84 lab=b_p1[7:0]}
+C {lab_pin.sym} -230 1490 0 0 {name=l84 lab=vdda}
 C {lab_pin.sym} -230 1550 0 0 {name=l85 lab=bsel_b[7:0]}
 C {lab_pin.sym} -230 1520 0 0 {name=l86 lab=vdda}
-T {same as MBP11} -270 1565 0 0 0.2 0.2 {}
+T {NAND3 pull-up} -270 1565 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MBP21[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1400 0 0 {name=l87 lab=code[5],code[5],code[5],code[5],code_n[5],code_n[5],code_n[5],code_n[5]}
-C {lab_pin.sym} 20 1370 0 0 {name=l88 lab=vdda}
-C {lab_pin.sym} 20 1430 0 0 {name=l89 lab=b_p2[7:0]}
-C {lab_pin.sym} 20 1400 0 0 {name=l90 lab=vdda}
-T {NAND3 pull-up, stacked} -20 1445 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1520 0 0 {name=MBP22[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1520 0 0 {name=MBP2[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1520 0 0 {name=l91 lab=code[5],code[5],code[5],code[5],code_n[5],code_n[5],code_n[5],code_n[5]}
-C {lab_pin.sym} 20 1490 0 0 {name=l92 lab=b_p2[7:0]}
+C {lab_pin.sym} 20 1490 0 0 {name=l92 lab=vdda}
 C {lab_pin.sym} 20 1550 0 0 {name=l93 lab=bsel_b[7:0]}
 C {lab_pin.sym} 20 1520 0 0 {name=l94 lab=vdda}
-T {same as MBP21} -20 1565 0 0 0.2 0.2 {}
+T {NAND3 pull-up} -20 1565 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 1700 0 0 {name=MBN0[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -520 1700 0 0 {name=l95 lab=code[3],code_n[3],code[3],code_n[3],code[3],code_n[3],code[3],code_n[3]}
 C {lab_pin.sym} -480 1670 0 0 {name=l96 lab=bsel_b[7:0]}
 C {lab_pin.sym} -480 1730 0 0 {name=l97 lab=b_n0[7:0]}
 C {lab_pin.sym} -480 1700 0 0 {name=l98 lab=vssa}
-T {NAND3 stack, each input twice} -520 1745 0 0 0.2 0.2 {}
+T {NAND3 stack} -520 1745 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 1700 0 0 {name=MBN1[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -270 1700 0 0 {name=l99 lab=code[3],code_n[3],code[3],code_n[3],code[3],code_n[3],code[3],code_n[3]}
-C {lab_pin.sym} -230 1670 0 0 {name=l100 lab=b_n0[7:0]}
-C {lab_pin.sym} -230 1730 0 0 {name=l101 lab=b_n1[7:0]}
-C {lab_pin.sym} -230 1700 0 0 {name=l102 lab=vssa}
-T {NAND3 stack, each input twice} -270 1745 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MBN2[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MBN1[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1700 0 0 {name=l103 lab=code[4],code[4],code_n[4],code_n[4],code[4],code[4],code_n[4],code_n[4]}
-C {lab_pin.sym} 20 1670 0 0 {name=l104 lab=b_n1[7:0]}
-C {lab_pin.sym} 20 1730 0 0 {name=l105 lab=b_n2[7:0]}
+C {lab_pin.sym} 20 1670 0 0 {name=l104 lab=b_n0[7:0]}
+C {lab_pin.sym} 20 1730 0 0 {name=l105 lab=b_n1[7:0]}
 C {lab_pin.sym} 20 1700 0 0 {name=l106 lab=vssa}
-T {NAND3 stack, each input twice} -20 1745 0 0 0.2 0.2 {}
+T {NAND3 stack} -20 1745 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 1700 0 0 {name=MBN3[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 230 1700 0 0 {name=l107 lab=code[4],code[4],code_n[4],code_n[4],code[4],code[4],code_n[4],code_n[4]}
-C {lab_pin.sym} 270 1670 0 0 {name=l108 lab=b_n2[7:0]}
-C {lab_pin.sym} 270 1730 0 0 {name=l109 lab=b_n3[7:0]}
-C {lab_pin.sym} 270 1700 0 0 {name=l110 lab=vssa}
-T {NAND3 stack, each input twice} 230 1745 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1700 0 0 {name=MBN4[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1700 0 0 {name=MBN2[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1700 0 0 {name=l111 lab=code[5],code[5],code[5],code[5],code_n[5],code_n[5],code_n[5],code_n[5]}
-C {lab_pin.sym} 520 1670 0 0 {name=l112 lab=b_n3[7:0]}
-C {lab_pin.sym} 520 1730 0 0 {name=l113 lab=b_n4[7:0]}
+C {lab_pin.sym} 520 1670 0 0 {name=l112 lab=b_n1[7:0]}
+C {lab_pin.sym} 520 1730 0 0 {name=l113 lab=vssa}
 C {lab_pin.sym} 520 1700 0 0 {name=l114 lab=vssa}
-T {NAND3 stack, each input twice} 480 1745 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 1700 0 0 {name=MBN5[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 730 1700 0 0 {name=l115 lab=code[5],code[5],code[5],code[5],code_n[5],code_n[5],code_n[5],code_n[5]}
-C {lab_pin.sym} 770 1670 0 0 {name=l116 lab=b_n4[7:0]}
-C {lab_pin.sym} 770 1730 0 0 {name=l117 lab=vssa}
-C {lab_pin.sym} 770 1700 0 0 {name=l118 lab=vssa}
-T {NAND3 stack, each input twice} 730 1745 0 0 0.2 0.2 {}
+T {NAND3 stack} 480 1745 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MUA[63:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -300 0 0 {name=l119 lab=asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0],asel_b[7],asel_b[6],asel_b[5],asel_b[4],asel_b[3],asel_b[2],asel_b[1],asel_b[0]}
