@@ -344,6 +344,7 @@ With these blocks the whole macro wakes in 292.8 ns at ss_hot with 38 mV of
 chain offset, against 323 ns before, with 1.83 mV of settling error and no
 masked edge (wakeup, schematic). At tt the function bench passes with ready
 262.6 ns after pd release (function, schematic).
+
 19. Comparator redesign, not adopted
 ------------------------------------
 
@@ -454,3 +455,80 @@ sits in a block that stays a schematic. It wires the gate of the second
 start-up pull-up of rx_bias to bias_en instead of its inverse, and the
 constant-gm core then never leaves its zero-current state on release from
 power-down (startup, tt: started 0, core current 0.01 uA).
+
+22. Power-down operating point at ss_cold
+-----------------------------------------
+
+At ss_cold the bounce and wakeup benches stopped at their first operating
+point (bounce and wakeup, ss_cold, previous revision). Gmin stepping and
+source stepping both failed with singular matrices reported at taps and
+tree nodes of the DAC strings, and the transient operating point then gave
+up. The string and tree nodes are not floating in power-down, because the
+string ties them all to vdda. The same deck run to a plain operating point
+converged after 690 iterations, so the power-down state exists and the
+homotopy fails on the way to it.
+
+That operating point was compared with one taken with a shunt 100 times
+stronger. Of its 1755 nodes, 177 moved by more than 10 mV and are therefore
+held by the shunt alone, since the leakage of their off devices is far
+below 1 pA at -40 C. Of these, 98 were midpoints of the doubled predecoder
+stacks of the two DACs, 20 lay in the bias cell, 36 in the comparators,
+20 in rx_core and 3 in the logic. During the failed homotopies node
+voltages ran past 1e10 V, where the rppd model warns, before the matrix
+became singular.
+
+The predecoders now use single devices, which removes their midpoints.
+In power-down the bias cell also draws a trickle through each string with
+a long NMOS (0.15/80 um), so the taps no longer sit at one potential. The
+trickle devices have their own inverter from bias_en, because their
+12 um2 gates would otherwise slow bias_en_b and the release of the bias
+clamps. In power-down the analog supply draws 0.60 uA at ss_cold, almost
+all of it the two trickles (bounce, ss_cold, operating point).
+
+Operating points alone were run on copies of the bounce deck and of the
+wakeup deck at ss_cold, with the schematics and the extracted rx_core.
+The table below gives how many converged for each circuit. The wakeup
+deck was run at both offset signs, and for the last circuit also with
+31 acquisition cycles.
+
+==========================================  =========  ==========
+Circuit                                     Decks      Converged
+==========================================  =========  ==========
+Previous revision                           3          1
+String trickle only, gate on bias_en_b      3          2
+Single-device predecoders only              3          3
+Both, trickle with its own inverter         5          5
+==========================================  =========  ==========
+
+With both changes the bounce deck converges by gmin stepping and the two
+decks with a positive offset converge directly, but the two with a
+negative offset still need source stepping.
+
+The table below gives the bench figures with both changes, from the
+schematics with the extracted rx_core.
+
+===============  ========  ===================================================
+Bench            Corner    Result
+===============  ========  ===================================================
+bounce           ss_cold   no false stop, chain output peak 3.85 mV
+wakeup           ss_cold   ready after 262.8 ns, settling error 3.45 mV,
+                           no masked edge
+threshold_codes  tt        trips 0.25, 26.2, 86.9 and 182 mV at codes 0, 9,
+                           30 and 63
+threshold_codes  ss_cold   codes 0, 9 and 30 swept, the downward sweep of
+                           code 63 stopped at 191.7 mV (step too small)
+supply           ff_hot    2.79 uA in power-down, 2.11 uA with the
+                           previous revision
+===============  ========  ===================================================
+
+Both power-down benches now run to their end at ss_cold. The awake DC
+sweeps of threshold_codes still stop at ss_cold, in the downward sweep at
+code 63. The settling error at wake-up misses its 2 mV limit at ss_cold,
+where the offset loop is slowest. It could not be compared with the
+previous revision, which stopped at its operating point there. The
+0.68 uA added in power-down at ff_hot is the two trickles and the
+unstacked predecoders.
+
+Which homotopy succeeds changed with every small edit of the circuit, so
+the 79 nodes that only the shunt holds in the bias cell, the comparators,
+rx_core and the logic remain a risk at ss_cold.

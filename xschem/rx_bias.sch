@@ -488,11 +488,11 @@ C {lab_pin.sym} 5970 -300 0 1 {name=l348 lab=vssa}
 T {DAC sinks off during the boost, 5 mV drop} 5910 -255 0 0 0.2 0.2 {}
 
 T {-- String hold ----------------------------------} 6200 -720 0 0 0.3 0.3 {}
-T {In power-down each DAC string carries a trickle to vssa. With no
-string current every tap and tree node of both DACs sat at vdda,
-and at ss_cold the operating point of the whole macro did not
-converge from its power-down state. The hold devices have their
-own inverter, because their gates would slow bias_en_b.} 6200 -20 0 0 0.2 0.2 {}
+T {In power-down each DAC string carries a trickle to vssa, so its
+taps do not all sit at vdda. Without it the operating point of the
+whole macro at ss_cold failed more often from power-down. The hold
+devices have their own inverter, because their gates would slow
+bias_en_b.} 6200 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 6200 -600 0 0 {name=MHP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6220 -630 0 1 {name=l349 lab=vdda}
