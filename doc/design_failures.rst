@@ -522,12 +522,13 @@ supply           ff_hot    2.79 uA in power-down, 2.11 uA with the
 ===============  ========  ===================================================
 
 Both power-down benches now run to their end at ss_cold. The awake DC
-sweeps of threshold_codes still stop at ss_cold, in the downward sweep at
-code 63. The settling error at wake-up misses its 2 mV limit at ss_cold,
+sweeps of threshold_codes, however, now stop at ss_cold in the downward
+sweep at code 63, which the previous revision completed (trips 0, 27.8,
+92.3 and 193.2 mV at codes 0, 9, 30 and 63, threshold_codes, ss_cold).
+This is open. The settling error at wake-up misses its 2 mV limit at ss_cold,
 where the offset loop is slowest. It could not be compared with the
-previous revision, which stopped at its operating point there. The
-0.68 uA added in power-down at ff_hot is the two trickles and the
-unstacked predecoders.
+previous revision, which stopped at its operating point there. Most of
+the 0.68 uA added in power-down at ff_hot is drawn by the two trickles.
 
 Which homotopy succeeds changed with every small edit of the circuit, so
 the 79 nodes that only the shunt holds in the bias cell, the comparators,
