@@ -24,6 +24,20 @@ A sequencer powers the bias, then the amplifiers, acquires the offset and
 then unmasks the stops. A latch passes the unmask only while both
 comparators rest, so a change of the mask never cuts or makes a stop edge.
 
+The blocks and their signals are shown below.
+
+::
+
+   inp ──┬──────────────┐                                          ┌► comp L ─┐      ┌► and2  ─► buf ─► stop1
+   (APD) │  rx_tia  ┌───┴──┐  tp/tn  ┌────────┐   ┌────────┐  vop  │          ├─► mask ─► nand2 ─► buf ─► stop2
+         │  half A  │ CS + │────────►│ rx_    │──►│ rx_    │──────►┤          │  latch └► and2  ─► buf ─► stop3
+   inn ──┤  half B  │  Rf  │────────►│postamp │──►│postamp │──────►┤          │    │
+  (dummy)│          └──────┘         └───▲────┘   └───┬────┘  von  └► comp U ─┘    └─► ready
+         │                               │ rx_offset  │ (acquire, then hold)   ▲ thl[5:0]   ▲ thu[5:0]
+         │                               └────────────┘                     rx_dac L     rx_dac U
+    iref ─► rx_bias: cascode mirrors from iref, constant-gm core for the TIA and post-amplifiers
+    pd, clk, bias_cycles, amp_cycles ─► rx_sequencer ─► bias_req, amp_req, acquire, unmask_req
+
 2. Ports
 --------
 
@@ -87,8 +101,12 @@ holds and raises unmask_req one cycle later. In the second half of
 acquisition the offset integrator freezes while comp L is high and for two
 clock edges after it falls; that freeze is armed only once comp L has been
 seen low in the second half, and the second half counts only while armed.
+The clock edge that arms the freeze is not counted, so acquisition lasts
+amp_cycles + 1 cycles when comp L rests low, and a count of 0 acts as 1.
 At the default counts ready follows pd release by 262 to 283 ns, the longer
-time with a chain offset that keeps comp L high at the midpoint.
+time with a chain offset that keeps comp L high at the midpoint. While comp
+L stays high the second half never starts, so ready waits for a quiet
+chain output and has no timeout.
 
 3.2 Power-down
 ~~~~~~~~~~~~~~
@@ -118,9 +136,297 @@ above the tables.
 
 .. results begin
 
-The table is filled by scripts/results_table.tcl from the spec/table.md of
-a complete sign-off run. The run of this revision had not finished when it
-was committed.
+Figures from the full CI run (.ci/run on a clean clone of commit 507d1a7, 20 and 21 December 2026): signoff run of signoff/bomlix.toml (first table) and signoff/rx_core.toml (second table), rx_core simulated as its extraction and the other blocks as schematics. A row with no figure stopped before its measurement at some corner; signoff/pending gives why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 8 10 10 10 8
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - differential chain transimpedance at 10 MHz with the offset loop holding, extracted layout
+     - at least 90
+     - 91.844
+     - dBohm
+     - ff_hot
+     - 91.844
+     - 94.815
+     - met on the schematic
+   * - -3 dB bandwidth of the differential chain transimpedance, extracted layout
+     - at least 200
+     - 302.67
+     - MHz
+     - ss_hot
+     - 302.67
+     - 470.59
+     - met on the schematic
+   * - output noise from .noise integrated to 1 GHz over midband transimpedance, extracted layout
+     - at most 150
+     - 124.95
+     - nA
+     - ff_cold
+     - 103.5
+     - 124.95
+     - met on the schematic
+   * - latest minus earliest stop1 over 1.8 uA to 1.8 mA, lower threshold at the code nearest 0.9 uA at the input, transistors
+     - at most 1.5
+     - 1.8102
+     - ns
+     - ss_hot
+     - 1.473
+     - 1.8102
+     - missed on the schematic
+   * - stretch goal for stop1 walk
+     - at most 1.2
+     - 1.8102
+     - ns
+     - ss_hot
+     - 1.473
+     - 1.8102
+     - missed on the schematic (stretch)
+   * - 1 when stop2 - stop1 never falls as the amplitude rises
+     - at least 1
+     - 1
+     - 
+     - tt
+     - 1
+     - 1
+     - met on the schematic
+   * - 1 when stop3 - stop1 never rises as the amplitude rises, wherever stop3 occurs
+     - at least 1
+     - 1
+     - 
+     - tt
+     - 1
+     - 1
+     - met on the schematic
+   * - least reverse bias of any junction on the input and amplifier nodes during the 1.8 mA pulse
+     - at least 0
+     - 20
+     - mV
+     - ff_cold
+     - 20
+     - 38.5
+     - met on the schematic
+   * - stop1 jitter at 45 uA, from .noise and the edge slope (an estimate)
+     - at most 20
+     - 32.416
+     - ps
+     - ff_cold
+     - 25.478
+     - 32.416
+     - missed on the schematic (stretch)
+   * - stop edges in 1 us with 30 mV 100 MHz bounce, quiet input, lower threshold code 9
+     - at most 0
+     - 
+     - edges
+     - 
+     - 
+     - 
+     - not measured
+   * - power-down release to ready, transistors with the sequencer
+     - at most 300
+     - 
+     - ns
+     - 
+     - 
+     - 
+     - not measured
+   * - differential chain output at ready against its settled value
+     - at most 2
+     - 
+     - mV
+     - 
+     - 
+     - 
+     - not measured
+   * - stop edges while ready is low, with pulses through power-down entry and wake-up
+     - at most 0
+     - 
+     - edges
+     - 
+     - 
+     - 
+     - not measured
+   * - all supplies, awake and idle with the clock running
+     - at most 15
+     - 14.347
+     - mA
+     - tt
+     - 14.347
+     - 14.347
+     - met on the schematic
+   * - analog supply in power-down with the clock stopped
+     - at most 5
+     - 2.1114
+     - uA
+     - ff_hot
+     - 2.1114
+     - 2.1114
+     - met on the schematic
+   * - lower threshold at code 9 from DAC and comparator mismatch, referred to the chain output, untrimmed
+     - at most 3
+     - 
+     - mV
+     - 
+     - 
+     - 
+     - not measured
+   * - wake-up, then one 9 uA pulse gives stop1, stop3 and stop2 once each, in order
+     - at least 1
+     - 1
+     - 
+     - tt
+     - 1
+     - 1
+     - met on the schematic
+   * - the same at every corner
+     - at least 1
+     - 1
+     - 
+     - tt
+     - 1
+     - 1
+     - met on the schematic
+   * - phase margin of the shunt-feedback loop of each TIA half
+     - at least 45
+     - 54.29
+     - deg
+     - ff_cold
+     - 54.29
+     - 83.56
+     - met on the schematic
+   * - 1 when the constant-gm core reaches 5% of its final current within 100 ns, from power-down release and from a 1 us supply ramp
+     - at least 1
+     - 1
+     - 
+     - tt
+     - 1
+     - 1
+     - met on the schematic
+   * - phase margin of the offset feedback loop while it acquires
+     - at least 45
+     - 71.27
+     - deg
+     - ss_cold
+     - 71.27
+     - 86.43
+     - met on the schematic
+   * - model stop1 walk against the transistors, same sweep
+     - at most 100
+     - 
+     - ps
+     - 
+     - 
+     - 
+     - not measured
+   * - self-checking bench of the sequencer around the model
+     - at most 0
+     - 0
+     - 
+     - tt
+     - 0
+     - 0
+     - met
+   * - outputs unknown after reset
+     - at most 0
+     - 0
+     - 
+     - tt
+     - 0
+     - 0
+     - met
+   * - worst setup slack at the slow and fast corners with 5% derate
+     - at least 0
+     - 5.723
+     - ns
+     - tt
+     - 5.723
+     - 5.723
+     - met
+   * - worst hold slack at the slow and fast corners with 5% derate
+     - at least 0
+     - 0.076
+     - ns
+     - tt
+     - 0.076
+     - 0.076
+     - met
+   * - violations left by the detailed router
+     - at most 0
+     - 0
+     - 
+     - tt
+     - 0
+     - 0
+     - met
+   * - bounding box of the drawn TIA and post-amplifier core
+     - no limit
+     - 33635
+     - um2
+     - the bounding box of rx_core
+     - 33635
+     - 33635
+     - measured (stretch)
+   * - comparator L trips once each way at codes 0, 9, 30 and 63, in rising order
+     - at least 1
+     - 1
+     - 
+     - tt
+     - 1
+     - 1
+     - met on the schematic
+   * - stop edges in 300 ns of bounce with the dummy 1 % high and 1 % low and device mismatch
+     - at most 0
+     - 
+     - edges
+     - 
+     - 
+     - 
+     - not measured
+   * - stop1 edges beyond the first in the slot of each sweep pulse
+     - at most 0
+     - 7
+     - edges
+     - ss_cold
+     - 0
+     - 7
+     - missed on the schematic
+   * - pulses of 1.8 uA in seeded input noise that do not give exactly one stop1, one stop2 and no stop3
+     - at most 0
+     - 0
+     - pulses
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 8 10 10 10 8
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - -3 dB bandwidth of the drawn core's differential transimpedance, extracted, biased by the bias cell and loaded by both comparators
+     - at least 200
+     - 302.67
+     - MHz
+     - ss_hot
+     - 302.67
+     - 470.59
+     - met
 
 .. results end
 
@@ -149,3 +455,57 @@ the kit's KLayout DRC deck and netgen LVS. The picture is made by
 
 .. image:: rx_core_layout.png
    :width: 100%
+
+7. Supply current by block
+--------------------------
+
+The analog supply current of each block, awake with the offset loop
+acquiring and the thresholds at codes 9 and 30, is given in the following
+table. It comes from an operating point of the blocks with rx_core
+extracted and the others as schematics (`make block-current`,
+benches/datasheet/block_current.sp). The two comparators are counted
+together, as are the two DACs. The static current of vddd is below 1 uA at
+every corner; the supply bench gives the whole macro's active current.
+
+=========  ========  ========  ===========  ========  ==========
+Corner     rx_bias   rx_core   Comparators  DACs      Sum (mA)
+           (mA)      (mA)      (mA)         (mA)
+=========  ========  ========  ===========  ========  ==========
+tt         0.349     10.666    3.293        0.038     14.35
+ss_cold    0.250     6.750     3.062        0.037     10.10
+ss_hot     0.377     10.403    2.967        0.038     13.78
+ff_cold    0.349     10.700    3.599        0.038     14.69
+ff_hot     0.530     16.754    3.446        0.039     20.77
+=========  ========  ========  ===========  ========  ==========
+
+The core current follows the constant-gm reference, which sets gm rather
+than current, so it rises at the fast hot corner. The specification bounds
+the active current at the typical corner only.
+
+8. Curves
+---------
+
+The curves below are drawn by `make plots` (scripts/datasheet_plots.tcl)
+from the sign-off run named in section 4, with rx_core extracted and the
+other blocks as schematics.
+
+The chain's transimpedance against frequency at the five corners comes
+from chain_ac.
+
+.. image:: chain_zt.png
+   :width: 80%
+
+The stop1 delay from the start of the pulse against the pulse amplitude,
+with the lower threshold at the code nearest 0.9 uA, comes from walk.
+
+.. image:: stop1_delay.png
+   :width: 80%
+
+The wake-up at tt comes from the first run of wakeup, with +1 uA of input
+offset for the loop to remove. pd falls at 20 ns, rises at 400 ns and falls
+again at 500 ns. The bench's pulses fall in power-down (10 and 450 ns),
+straddle pd (398.5 ns), come late in the second acquisition (720 ns) and
+straddle the unmask (759.5 ns), and show on the chain output.
+
+.. image:: wakeup_tt.png
+   :width: 80%
