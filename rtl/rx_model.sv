@@ -213,7 +213,8 @@ module rx_model #(
         end
     endtask
 
-    initial begin
+    // chain, offset loop and comparators at rest, as when the amplifiers are off
+    task automatic clear_chain;
         chain_v     = 0.0;
         chain_slope = 0.0;
         correction  = 0.0;
@@ -222,6 +223,10 @@ module rx_model #(
         preamp_u    = -comparator_swing;
         decide_l    = 1'b0;
         decide_u    = 1'b0;
+    endtask
+
+    initial begin
+        clear_chain();
         compl       = 1'b0;
         compu       = 1'b0;
         busy_until  = 0.0;
@@ -241,14 +246,7 @@ module rx_model #(
         fast  = now_s < ramp_start + ramp_length + SETTLE_WINDOW || now_s < busy_until;
 
         if (!chain_on) begin
-            chain_v     = 0.0;
-            chain_slope = 0.0;
-            correction  = 0.0;
-            output_v    = 0.0;
-            preamp_l    = -comparator_swing;
-            preamp_u    = -comparator_swing;
-            decide_l    = 1'b0;
-            decide_u    = 1'b0;
+            clear_chain();
             compl      <= 1'b0;
             compu      <= 1'b0;
             @(posedge chain_on);
