@@ -190,3 +190,20 @@ block-current: netlists $(CORE_EXTRACTED)
 # datasheet curves from the last complete sign-off run
 plots:
 	tclsh scripts/datasheet_plots.tcl build/signoff/bomlix doc
+
+# ----------------------------------------------------------------------------
+# Model over a fine amplitude sweep, outside CI
+# ----------------------------------------------------------------------------
+
+MODEL_RUN    := build/model
+MODEL_FOLDER := $(MODEL_RUN)/spec/model/tt/model
+
+.PHONY: model-sweep
+
+# The model bench fits the parameters at tt first, which takes about half
+# an hour because it also runs the transistor walk; the sweep takes a minute.
+model-sweep: $(MODEL_FOLDER)/model_parameters.svh
+	tclsh benches/model/fine_sweep.tcl $(MODEL_FOLDER) 241 doc/model_sweep.rst
+
+$(MODEL_FOLDER)/model_parameters.svh: $(CORE_EXTRACTED) | netlists cosim
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_RUN)

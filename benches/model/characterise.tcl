@@ -132,7 +132,9 @@ lassign [fit::edge_delays $time [measure::column $table v(compl_d)] [measure::co
 # Fits
 # ----------------------------------------------------------------------------
 
-# pole pair on the two smallest pulses, which stay linear; coarse, then fine
+# Pole pair on the two smallest pulses, which stay linear; coarse, then fine.
+# It is fitted to the pulse shape rather than to the -3 dB bandwidth, so it
+# also carries the delay of the chain's higher poles and comes out slower.
 set small {}
 foreach index {0 1} {
     lappend small [fit::resample $time $output [expr {$first + $index * $spacing}] $step 1200 $baseline]
@@ -201,6 +203,7 @@ foreach {name value} $parameters {
     lappend lines [format "    .%-17s (%.6g)" $name $value]
 }
 fit::write_text [file join $model_run model_parameters.svh] "[join $lines ,\n]\n"
+fit::write_text [file join $model_run model_values.txt] "code = $code\n"
 
 if {[catch {
     exec -ignorestderr iverilog -g2012 -Wall -I $model_run -o [file join $model_run sweep.vvp] \
@@ -216,6 +219,13 @@ set model_rows [fit::sweep_rows $sweep]
 # ----------------------------------------------------------------------------
 # Agreement
 # ----------------------------------------------------------------------------
+
+# The row figure is the largest difference of stop1 delay, amplitude by
+# amplitude, between the model and the transistors. It bounds the error of
+# the walk between any two amplitudes of the sweep to twice itself and holds
+# for the per-amplitude delays that the compensation tables use, where the
+# difference of the two walk figures would miss a wrong curve with right
+# ends. That difference is printed beside it.
 
 set transistor_rows {}
 set model_delays {}
