@@ -170,10 +170,11 @@ foreach amplitude $amplitudes on $upper_on wave $waves {
 }
 lassign [fit::mean_rms $skews] upper_skew
 
-# overload terms on the falling edges
+# Overload terms on the falling edges. The hold can only lengthen a pulse,
+# so a best fit at the top of the current grid means no hold at all.
 set targets [lmap event $events {dict get $event off}]
 lassign [fit::overload $chain $amplitudes 12e-9 $step $gbw $swing $rising $falling $comparator_delay \
-    $targets [fit::log_grid 3e-6 3e-3 13] [fit::log_grid 0.02e-9 2e-9 21]] \
+    $targets [fit::log_grid 3e-6 30e-3 17] [fit::log_grid 0.02e-9 2e-9 21]] \
     overload recovery overload_rms
 
 # ----------------------------------------------------------------------------
