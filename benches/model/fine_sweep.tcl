@@ -19,6 +19,7 @@ if {![string is integer -strict $count] || $count < 2} {
 }
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+set corner [file tail [file dirname [file normalize $source]]]
 set parameters [file join $source model_parameters.svh]
 set code [expr {int([measure::value [measure::read_values [file join $source model_values.txt]] code])}]
 set work [file join $root build model_sweep]
@@ -62,8 +63,8 @@ lappend doc ""
 lappend doc "The real-number model was run over $count amplitudes from 1.8 uA to 1.8 mA,"
 lappend doc "equally spaced in log, with the lower threshold at code $code and the upper at"
 lappend doc "code 30. Every figure comes from the model, with the parameters that the model"
-lappend doc "bench fitted to block runs (rx_core extracted, the other blocks as schematics)."
-lappend doc "The command was:"
+lappend doc "bench fitted at $corner to block runs (rx_core extracted, the other blocks as"
+lappend doc "schematics). The command was:"
 lappend doc ""
 lappend doc "::"
 lappend doc ""
