@@ -228,7 +228,6 @@ set model_rows [fit::sweep_rows $sweep]
 # difference of the two walk figures would miss a wrong curve with right
 # ends. That difference is printed beside it.
 
-set transistor_rows {}
 set model_delays {}
 set transistor_delays {}
 foreach amplitude $amplitudes row $model_rows index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
