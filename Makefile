@@ -195,15 +195,17 @@ plots:
 # Model over a fine amplitude sweep, outside CI
 # ----------------------------------------------------------------------------
 
-MODEL_RUN    := build/model
-MODEL_FOLDER := $(MODEL_RUN)/spec/model/tt/model
+MODEL_RUN     := build/signoff/bomlix/spec/model
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: model-sweep
 
-# The model bench fits the parameters at tt first, which takes about half
-# an hour because it also runs the transistor walk; the sweep takes a minute.
-model-sweep: $(MODEL_FOLDER)/model_parameters.svh
-	tclsh benches/model/fine_sweep.tcl $(MODEL_FOLDER) 241 doc/model_sweep.rst
-
-$(MODEL_FOLDER)/model_parameters.svh: $(CORE_EXTRACTED) | netlists cosim
-	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_RUN)
+# The model bench fits the parameters at each corner inside the sign-off run
+# (about 22 minutes a corner, most of it the transistor walk); the sweep reads
+# the fitted parameters of the last complete run and takes a minute a corner.
+model-sweep:
+	@for corner in $(MODEL_CORNERS); do \
+	    test -f $(MODEL_RUN)/$$corner/model/model_parameters.svh || \
+	        { echo "model-sweep: no fitted parameters at $$corner; run make signoff first"; exit 1; }; \
+	    tclsh benches/model/fine_sweep.tcl $(MODEL_RUN)/$$corner/model 241 doc/model_sweep_$$corner.rst || exit 1; \
+	done
