@@ -190,3 +190,22 @@ block-current: netlists $(CORE_EXTRACTED)
 # datasheet curves from the last complete sign-off run
 plots:
 	tclsh scripts/datasheet_plots.tcl build/signoff/bomlix doc
+
+# ----------------------------------------------------------------------------
+# Model over a fine amplitude sweep, outside CI
+# ----------------------------------------------------------------------------
+
+MODEL_RUN     := build/signoff/bomlix/spec/model
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: model-sweep
+
+# The model bench fits the parameters at each corner inside the sign-off run
+# (about 22 minutes a corner, most of it the transistor walk); the sweep reads
+# the fitted parameters of the last complete run and takes a minute a corner.
+model-sweep:
+	@for corner in $(MODEL_CORNERS); do \
+	    test -f $(MODEL_RUN)/$$corner/model/model_parameters.svh || \
+	        { echo "model-sweep: no fitted parameters at $$corner; run make signoff first"; exit 1; }; \
+	    tclsh benches/model/fine_sweep.tcl $(MODEL_RUN)/$$corner/model 241 doc/model_sweep_$$corner.rst || exit 1; \
+	done
