@@ -9,9 +9,12 @@
 * 1 TOhm on every node settles the floating switch-tree nodes.
 .option sparse rshunt=1e12
 
-* Each code gets a DC sweep up and one back down through its nominal trip
-* point; the hysteresis keeps each sweep on its branch. The mean of the two
-* trips is the threshold.
+* Each code gets one DC sweep along a path up through its nominal trip point
+* and back down; the hysteresis keeps each half on its branch. The mean of
+* the two trips is the threshold. One sweep means one operating point a code,
+* taken at the low end where the state is unique: an operating point at the
+* high end, above the trip of code 63, failed at ss_cold (threshold_codes,
+* ss_cold).
 .param code=9
 
 xsup  vdda vssa vddd vssd board_supplies
@@ -30,13 +33,19 @@ xlcmu ib_cmpu ib_cmpu vssa vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xldac vdda idac_u vssa rppd w=2u l=300u m=1 b=0
 
 * chain output: 200 Ohm a side and the chain's load, common mode at vdda - 0.3 V
-vdiff vd 0 dc 0
+bdiff vd 0 v = v(sweep) < 1 ? v(plow) + (v(phigh) - v(plow)) * v(sweep)
++ : v(phigh) - (v(phigh) - v(plow)) * (v(sweep) - 1)
 bsrc_p sp 0 v = {vdd-0.3} + v(vd)/2
 bsrc_n sn 0 v = {vdd-0.3} - v(vd)/2
 rsrc_p sp vip 200
 rsrc_n sn vin 200
 cload_p vip 0 0.3p
 cload_n vin 0 0.3p
+
+* ends of the path, set for each code; the sweep runs 0 .. 1 up and 1 .. 2 down
+vsweep sweep 0 dc 0
+vplow  plow  0 dc -15m
+vphigh phigh 0 dc 70m
 
 * comparator load
 xload1 ld1 out vddd vssd sg13g2_dlygate4sd1_1
@@ -46,47 +55,48 @@ cwire out 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) v(vd)
 
-* Code 9 is found by coarse sweeps and then swept finely across both trips.
-* A trip outside the coarse sweep ends the run, so its tables are missing
-* and the post script fails. A sweep starts outside the hysteresis band,
-* where the state is unique, and the band keeps it on its branch. Codes 30
-* and 63 are swept around code 9's threshold scaled by the code. Each window
-* spans the widest hysteresis (about 35 mV at ff_hot) with margin.
+* Code 9 is found by a coarse path and then swept finely across both trips.
+* A trip outside the coarse path ends the run, so its tables are missing
+* and the post script fails. Each path starts below the falling trip, where
+* the state is unique. Codes 30 and 63 are swept around code 9's threshold
+* scaled by the code. Each window spans the widest hysteresis (about 35 mV
+* at ff_hot) with margin.
 alterparam code=9
 reset
-dc vdiff -15m 70m 1m
-meas dc coarse_up when v(out)=0.6 rise=1
-if (coarse_up < -15e-3) | (coarse_up > 70e-3)
-  echo "threshold: no rising trip inside the coarse sweep"
+alter vplow dc = -15m
+alter vphigh dc = 70m
+dc vsweep 0 2 0.0117647
+meas dc coarse_up find v(vd) when v(out)=0.6 rise=1
+meas dc coarse_down find v(vd) when v(out)=0.6 fall=1
+if (coarse_up < -14e-3) | (coarse_up > 69e-3) | (coarse_down < -14e-3) | (coarse_down > 69e-3)
+  echo "threshold: a trip lies outside the coarse path"
   quit
 end
 set coarse_up = "$&coarse_up"
-dc vdiff 70m -15m -1m
-meas dc coarse_down when v(out)=0.6 fall=1
-if (coarse_down < -15e-3) | (coarse_down > 70e-3)
-  echo "threshold: no falling trip inside the coarse sweep"
-  quit
-end
 set coarse_down = "$&coarse_down"
 let low = $coarse_down - 1.5e-3
 let high = $coarse_up + 1.5e-3
 let step = ($coarse_up + $coarse_down)/18
+let du = 0.1e-3/(high - low)
 set low = "$&low"
 set high = "$&high"
 set step = "$&step"
-dc vdiff $low $high 0.1m
-wrdata threshold_9_up.txt v(out)
-dc vdiff $high $low -0.1m
-wrdata threshold_9_down.txt v(out)
+set du = "$&du"
+alter vplow dc = $low
+alter vphigh dc = $high
+dc vsweep 0 2 $du
+setscale vd
+wrdata threshold_9.txt v(out)
 
 alterparam code=0
 reset
-dc vdiff -40m 40m 0.5m
-wrdata threshold_0_up.txt v(out)
-dc vdiff 40m -40m -0.5m
-wrdata threshold_0_down.txt v(out)
+alter vplow dc = -40m
+alter vphigh dc = 40m
+dc vsweep 0 2 0.00625
+setscale vd
+wrdata threshold_0.txt v(out)
 
 alterparam code=30
 reset
@@ -94,10 +104,11 @@ let low = 30*$step - 40e-3
 let high = 30*$step + 40e-3
 set low = "$&low"
 set high = "$&high"
-dc vdiff $low $high 0.5m
-wrdata threshold_30_up.txt v(out)
-dc vdiff $high $low -0.5m
-wrdata threshold_30_down.txt v(out)
+alter vplow dc = $low
+alter vphigh dc = $high
+dc vsweep 0 2 0.00625
+setscale vd
+wrdata threshold_30.txt v(out)
 
 alterparam code=63
 reset
@@ -105,10 +116,11 @@ let low = 63*$step - 50e-3
 let high = 63*$step + 50e-3
 set low = "$&low"
 set high = "$&high"
-dc vdiff $low $high 0.5m
-wrdata threshold_63_up.txt v(out)
-dc vdiff $high $low -0.5m
-wrdata threshold_63_down.txt v(out)
+alter vplow dc = $low
+alter vphigh dc = $high
+dc vsweep 0 2 0.005
+setscale vd
+wrdata threshold_63.txt v(out)
 .endc
 
 .end

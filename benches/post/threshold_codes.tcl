@@ -11,8 +11,8 @@ set level [expr {$env(SIGNOFF_VDDD) / 2.0}]
 set previous {}
 set rising 1
 foreach code {0 9 30 63} {
-    set up   [measure::sweep_trip [file join $folder threshold_${code}_up.txt] up $level]
-    set down [measure::sweep_trip [file join $folder threshold_${code}_down.txt] down $level]
+    set up   [measure::sweep_trip [file join $folder threshold_${code}.txt] up $level]
+    set down [measure::sweep_trip [file join $folder threshold_${code}.txt] down $level]
     set trip [expr {($up + $down) * 500.0}]
     puts [format "trip_code%d_mv = %.3f" $code $trip]
     puts [format "hysteresis_code%d_mv = %.3f" $code [expr {($up - $down) * 1e3}]]
