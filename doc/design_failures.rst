@@ -522,14 +522,32 @@ supply           ff_hot    2.79 uA in power-down, 2.11 uA with the
 ===============  ========  ===================================================
 
 Both power-down benches now run to their end at ss_cold. The awake DC
-sweeps of threshold_codes, however, now stop at ss_cold in the downward
-sweep at code 63, which the previous revision completed (trips 0, 27.8,
-92.3 and 193.2 mV at codes 0, 9, 30 and 63, threshold_codes, ss_cold).
-This is open. The settling error at wake-up misses its 2 mV limit at ss_cold,
+sweeps of threshold_codes, however, then stopped at ss_cold: the sweep
+down through code 63 starts with an operating point above the trip, and
+gmin stepping, source stepping and the transient operating point all
+failed there. The bench now sweeps each code along one path, up through
+the trip and back down, as the threshold bench already did, so every
+operating point is taken at the low end of a path, where the state is
+unique. It gives the trips of the previous revision, 0, 27.8, 92.3 and
+193.2 mV at codes 0, 9, 30 and 63 (threshold_codes, ss_cold).
+
+In the mismatch run of the threshold bench at ss_cold, one sample of 30
+(sample 20) still stopped at a point of its sweep near the trip, where
+gmin and source stepping failed and the transient operating point, in its
+default steps of 100 ns, gave "timestep too small". Both threshold benches
+now take that fallback in steps of 1 ns over 2 us, and sample 20 gives a
+threshold error of 4.11 mV with 2.0 mV of hysteresis (threshold, ss_cold,
+sample 20, run alone). The fallback only acts where the other two fail, so
+the other samples are unchanged.
+
+The settling error at wake-up misses its 2 mV limit at ss_cold (3.45 mV),
 where the offset loop is slowest. It could not be compared with the
 previous revision, which stopped at its operating point there. Most of
 the 0.68 uA added in power-down at ff_hot is drawn by the two trickles.
 
-Which homotopy succeeds changed with every small edit of the circuit, so
-the 79 nodes that only the shunt holds in the bias cell, the comparators,
-rx_core and the logic remain a risk at ss_cold.
+Short transients of 2 ns, which take the same operating points as the full
+runs, converged for bounce, wakeup, supply, function, single_stops, walk,
+startup and jitter at all five corners. Which homotopy succeeds changed
+with every small edit of the circuit, so the 79 nodes that only the shunt
+holds in the bias cell, the comparators, rx_core and the logic remain a
+risk at ss_cold.
