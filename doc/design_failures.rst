@@ -537,8 +537,9 @@ gmin and source stepping failed and the transient operating point, in its
 default steps of 100 ns, gave "timestep too small". Both threshold benches
 now take that fallback in steps of 1 ns over 2 us, and sample 20 gives a
 threshold error of 4.11 mV with 2.0 mV of hysteresis (threshold, ss_cold,
-sample 20, run alone). The fallback only acts where the other two fail, so
-the other samples are unchanged.
+sample 20, run alone). The fallback only acts where the other two fail,
+so a sample that needs it nowhere is unchanged; samples 8 and 14 had taken
+it with the default steps and succeeded.
 
 The settling error at wake-up misses its 2 mV limit at ss_cold (3.45 mV),
 where the offset loop is slowest. It could not be compared with the
