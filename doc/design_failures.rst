@@ -552,3 +552,45 @@ startup and jitter at all five corners. Which homotopy succeeds changed
 with every small edit of the circuit, so the 79 nodes that only the shunt
 holds in the bias cell, the comparators, rx_core and the logic remain a
 risk at ss_cold.
+
+23. Offset hold after a late echo, not adopted
+----------------------------------------------
+
+A 9 uA echo 32 ns before the hold left the held chain output 4.46 mV from
+settled at tt (wakeup, settle_late_mv, rx_core extracted). The echo moves
+the correction twice. Before the freeze takes effect the sense OTA
+integrates the rising chain output for about 1.6 ns, 1.4 ns of it before
+comp L trips, and the hold capacitor pair moves by 2.2 mV, which lowers the
+chain output by 2.0 mV. The echo also drives the OTA output towards its
+rail; it was still at 1.02 V against 0.80 V on the hold capacitor when the
+freeze ended two clock edges after comp L fell, and reconnecting it stepped
+the chain output by 5.5 mV, of which the 10 ns left before the hold removed
+only part.
+
+A sequencer that keeps the loop held to the end of acquisition once an echo
+has frozen it in the second half was tried. It never reconnects the hold
+capacitor to an OTA output that an echo has driven, and the count and the
+hold edge stay as they are. The late echo error fell as below (wakeup,
+rx_core extracted, other blocks as schematics; the figures before are from
+the full run of the previous revision, tt also from a run alone).
+
+=========  ===============  ===============
+Corner     Before (mV)      After (mV)
+=========  ===============  ===============
+tt         4.46             1.80
+ss_hot     4.25             0.45
+ff_cold    3.13             2.64
+ff_hot     3.22             0.77
+=========  ===============  ===============
+
+It was not adopted. At ff_cold the step made before the freeze takes effect
+alone moves the held output by 2.6 mV, and at ss_cold the settling error of
+3.45 mV comes from the offset of negative sign with no echo at all (wakeup,
+ss_cold), so the row stays missed at two corners whatever the freeze does.
+The change also opens a case that no bench covers: an echo early in the
+second half would keep the residual that the loop had then, 0.46 mV at tt
+but 6.5 mV at ss_hot when the freeze is armed (wakeup, main run with the
+positive offset). The remedy lies in the offset loop itself: a sense stage
+that slews less during an echo, and a first half that settles faster at the
+cold corners. rx_offset is part of the drawn core, so that change goes
+with a new layout of rx_core.
