@@ -5,10 +5,9 @@
 # usage: tclsh scripts/datasheet_tables.tcl RUN_FOLDER OUT
 # RUN_FOLDER is a signoff run's folder, such as build/signoff/bomlix. Each
 # corner's transistor figures come from the walk bench's post.log, and the
-# model's from the model bench's command.log of the same run, whose progress
-# lines (starting "model:") are skipped and whose other lines must be figures.
+# model's from the model bench's command.log of the same run.
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. benches model fit.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: datasheet_tables.tcl RUN_FOLDER OUT"
@@ -22,31 +21,17 @@ for {set index 0} {$index < 13} {incr index} {
     lappend amplitudes [expr {1.8 * 10 ** ($index / 4.0)}]
 }
 
-# The model's log without its progress lines, read as strictly as a post.log
-proc model_values {log scratch} {
+# The model bench's log mixes progress lines with its figures
+proc model_values {log} {
     if {![file exists $log]} {
         error "datasheet_tables: $log is missing"
     }
-    set handle [open $log]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        if {![string match "model:*" $line]} {
-            lappend lines $line
-        }
-    }
-    close $handle
-    set handle [open $scratch w]
-    puts -nonewline $handle [join $lines \n]
-    close $handle
-    set values [measure::read_values $scratch]
-    file delete $scratch
-    return $values
+    return [fit::figures [fit::read_text $log]]
 }
 
 foreach corner $corners {
     set figures($corner) [measure::read_values [file join $run spec walk $corner post.log]]
-    set model($corner) [model_values [file join $run spec model $corner command.log] \
-        [file join [file dirname $out] .model_$corner.txt]]
+    set model($corner) [model_values [file join $run spec model $corner command.log]]
 }
 
 proc cell {table corner name} {
