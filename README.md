@@ -95,6 +95,7 @@ Two commands serve a fresh machine:
 `make flow` takes the sequencer through the stock OpenROAD flow and prints its worst slack and router violations.
 `make -j4 crossed` runs each block's shortest bench at the crossed corners of doc/crossed_corners.rst, outside CI.
 `make block-current` prints the supply current of each analog block at every corner, and `make plots` draws the datasheet's curves from the last complete sign-off run with gnuplot; both run outside CI.
+`make model-sweep` runs the real-number model over 241 amplitudes with the parameters that the model bench fitted at each corner in the last complete sign-off run, and writes doc/model_sweep_CORNER.rst; it also runs outside CI.
 
 The project needs `signoff`, the sign-off command of this machine, besides
 xschem, ngspice with d_cosim, Verilator, Icarus Verilog, tclsh with tcllib
@@ -112,8 +113,8 @@ item stands in signoff/pending with its reason.
 | flow/ | the OpenROAD flow script of the sequencer, its SDC and settings |
 | spice/ | the sequencer's d_cosim subcircuit |
 | layout/ | the Magic script that draws rx_core, and its KLayout post-steps |
-| benches/ | the ngspice decks, the shared board file, the post scripts, and the configurations of the crossed corners and datasheet runs outside CI |
+| benches/ | the ngspice decks, the shared board file, the post scripts, the model bench (block decks, fits and the model sweep testbench), and the configurations of the crossed corners and datasheet runs outside CI |
 | scripts/ | Tcl: netlist checks, waveform measurements, finger merging of the extraction, results tables and datasheet curves |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
-| doc/ | datasheet, design review, design failures and crossed corners |
+| doc/ | datasheet, design review, design failures, crossed corners and the model's fine amplitude sweeps |
