@@ -195,17 +195,26 @@ plots:
 # Model over a fine amplitude sweep, outside CI
 # ----------------------------------------------------------------------------
 
-MODEL_RUN     := build/signoff/bomlix/spec/model
+MODEL_OUT     := build/model
+empty         :=
+space         := $(empty) $(empty)
+comma         := ,
+MODEL_RUN     := $(MODEL_OUT)/spec/model
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: model-sweep
+.PHONY: model-corners model-sweep
 
-# The model bench fits the parameters at each corner inside the sign-off run
-# (about 22 minutes a corner, most of it the transistor walk); the sweep reads
-# the fitted parameters of the last complete run and takes a minute a corner.
+# The sign-off run needs the model bench at tt only, where its row is judged.
+# This target fits the parameters at all five corners (about 25 minutes a
+# corner, most of it the transistor walk, one corner a core).
+model-corners: $(CORE_EXTRACTED) | netlists cosim
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 5 --out $(MODEL_OUT)
+
+# The sweep reads the fitted parameters of each corner and takes a minute a
+# corner.
 model-sweep:
 	@for corner in $(MODEL_CORNERS); do \
 	    test -f $(MODEL_RUN)/$$corner/model/model_parameters.svh || \
-	        { echo "model-sweep: no fitted parameters at $$corner; run make signoff first"; exit 1; }; \
+	        { echo "model-sweep: no fitted parameters at $$corner; run make model-corners first"; exit 1; }; \
 	    tclsh benches/model/fine_sweep.tcl $(MODEL_RUN)/$$corner/model 241 doc/model_sweep_$$corner.rst || exit 1; \
 	done
