@@ -21,6 +21,12 @@ chold_n senn 0 1
 iapd 0 apd dc 0 ac 1
 
 .control
+* At ss_cold gmin and source stepping fail on the DAC string taps, and the
+* transient operating point needs steps of 10 ns over 10 us (the default
+* 100 ns gave "timestep too small"); it gives 94.66 dBOhm and 380 MHz there,
+* the figures of the revision before the DAC predecoder change (chain_ac,
+* ss_cold). Where the stepping succeeds this line changes nothing.
+optran 1 1 1 10n 10u 0
 set wr_singlescale
 set wr_vecnames
 ac dec 40 1e5 1e10

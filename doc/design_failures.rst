@@ -553,6 +553,13 @@ with every small edit of the circuit, so the 79 nodes that only the shunt
 holds in the bias cell, the comparators, rx_core and the logic remain a
 risk at ss_cold.
 
+The full run after this change bore that out in a bench that the short
+transients had not covered: the AC operating point of chain_ac failed at
+ss_cold, with singular matrices reported at DAC string taps. Its transient
+fallback now takes steps of 10 ns over 10 us, and gives 94.66 dBOhm and
+380 MHz there, the figures of the revision before (chain_ac, ss_cold, run
+alone on the deck of the full run).
+
 23. Offset hold after a late echo, not adopted
 ----------------------------------------------
 
@@ -594,3 +601,74 @@ positive offset). The remedy lies in the offset loop itself: a sense stage
 that slews less during an echo, and a first half that settles faster at the
 cold corners. rx_offset is part of the drawn core, so that change goes
 with a new layout of rx_core.
+
+24. Comparator hysteresis and matching, not adopted
+-----------------------------------------------------
+
+The comparator of entry 6 gave 2.4 to 3.5 mV of hysteresis at the chain
+output, below the chain's 4.7 mV rms of output noise, and a threshold sigma
+of 2.7 to 3.2 mV (threshold, CI run of the previous revision). Its four
+stages are kept, and the summing preamplifier of entry 19 is not taken up
+again.
+
+The output still steers a current into the first-stage load of the side it
+reports, but MHT now carries about 13 uA instead of 3 uA. The hysteresis is
+that current over the input pair Gm, and both follow the constant-gm bias,
+so it moves little over the corners. Two shorter loops were tried first. A
+steering pair driven from za and zb, the third-stage outputs, gave only
+0.4 mV, because the loop gain through three resistor-loaded stages is below
+one. Driven from s3 and s4 it gave 10.5 mV at 12 uA (comparator block
+bench, tt), but its gates loaded the mirror output s3. The fast crossing
+then took 0.04 ns longer and the walk was 1.91 ns at ss_hot (walk, ss_hot).
+
+With the larger hysteresis alone the threshold sigma rose to 3.41 mV at
+ss_hot (threshold, 30 samples). The DAC and comparator voltages saved at
+the trips put most of the error in the comparator. Sample 25 had 2.0 mV of
+DAC error and 8.4 mV of comparator offset, and sample 1 had 1.1 mV against
+-7.7 mV (threshold, ss_hot, samples run alone). The kit's mismatch
+coefficients give the first-stage loads the largest share, about 1.75 mV,
+because the currents of both input pairs flow in them: 0.5 % of mismatch
+across 0.34 V, divided by a gain of 1.1. The input pairs add about 1.6 mV,
+the second-stage pair 1.25 mV and the degeneration resistors 0.7 mV. The
+loads are now 10 um wide and the degeneration resistors 8 um wide, at the
+same resistance, and the second-stage loads are 2 um wide. The threshold
+sigma at ss_hot fell to 2.83 mV, with 13.0 to 14.5 mV of hysteresis over
+the 30 samples (threshold, ss_hot). At ff_hot it is 3.08 mV, still above
+the 3 mV limit, with 12.5 to 14.0 mV of hysteresis (threshold, ff_hot).
+The other corners were not run. The second-stage pair, at 16 um2, is the
+next share to cut, but a larger pair loads the first-stage output and
+slows the comparator further.
+
+The comparator block bench, with ib held at 20 uA and no mismatch, gives
+the following figures at code 9. The slow crossing ramps at 30 mV/ns and
+the fast one steps by 0.6 V, and both delays are taken from the threshold,
+so the slow one includes the 0.20 to 0.26 ns that the ramp needs to climb
+from the threshold to the rising trip.
+
+=========  ============  ===========  ===========  ==========
+Corner     Hysteresis    Slow delay   Fast delay   Supply
+           (mV)          (ns)         (ns)         (mA)
+=========  ============  ===========  ===========  ==========
+tt         12.7          1.12         0.55         1.72
+ss_hot     14.3          1.34         0.67         1.63
+ff_cold    11.9          1.00         0.47         1.81
+=========  ============  ===========  ===========  ==========
+
+The walk at ss_hot is 1.93 ns against 1.81 ns before, with both orders
+monotonic, no ghost stops and 32.1 mV of overload margin (walk, ss_hot).
+The code chosen there is 7, whose trip lies at 1.00 uA, against code 11 at
+0.855 uA before, and most of the growth comes from this higher trip: the
+smallest pulse gives stop1 0.16 ns later (3.45 against 3.29 ns) and the
+largest only 0.04 ns later (1.52 against 1.48 ns). Measured from the rising
+trip, the slow crossing still takes 0.35 ns (tt) to 0.41 ns (ss_hot) longer
+than the fast one, so stop1_walk stays missed. On a slow ramp each stage
+adds its time constant to the delay, and an estimate from the device
+capacitances gives the second stage, with its 4 kOhm loads, the longest.
+
+The change was not adopted. It meets the 10 mV hysteresis of the review
+at the three corners run, but threshold_sigma stays missed at ff_hot and
+the walk grows at ss_hot, and tt, ss_cold and ff_cold were not run with
+mismatch. The next steps are a smaller share of offset from the second
+stage and shorter stage time constants on a slow ramp, or a return to the
+latch of entry 19 with a preamplifier whose gain is a ratio of rppd to the
+constant-gm bias resistor, so that it holds over temperature.
