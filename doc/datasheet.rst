@@ -136,7 +136,7 @@ above the tables.
 
 .. results begin
 
-Figures from the full CI run (.ci/run on a clean clone of commit 507d1a7, 20 and 21 December 2026): signoff run of signoff/bomlix.toml (first table) and signoff/rx_core.toml (second table), rx_core simulated as its extraction and the other blocks as schematics. A row with no figure stopped before its measurement at some corner; signoff/pending gives why.
+Figures from the full CI run (.ci/run on a clean clone of commit e5c3cbd, 21 December 2026, 109 minutes): signoff run of signoff/bomlix.toml (first table), rx_core simulated as its extraction and the other blocks as schematics. In that run the chain_ac operating point failed at ss_cold, so the transimpedance and bandwidth rows here come from chain_ac run alone at the five corners after its transient fallback was mended (commit 199584f); at the other four corners it gave the figures of the full run. The second table is signoff run of signoff/rx_core.toml on a clean clone of commit 199584f, which the full run did not reach. signoff/pending gives why each missed row is open.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ Figures from the full CI run (.ci/run on a clean clone of commit 507d1a7, 20 and
      - 1.8102
      - ns
      - ss_hot
-     - 1.473
+     - 1.474
      - 1.8102
      - missed on the schematic
    * - stretch goal for stop1 walk
@@ -187,7 +187,7 @@ Figures from the full CI run (.ci/run on a clean clone of commit 507d1a7, 20 and
      - 1.8102
      - ns
      - ss_hot
-     - 1.473
+     - 1.474
      - 1.8102
      - missed on the schematic (stretch)
    * - 1 when stop2 - stop1 never falls as the amplitude rises
@@ -224,36 +224,36 @@ Figures from the full CI run (.ci/run on a clean clone of commit 507d1a7, 20 and
      - missed on the schematic (stretch)
    * - stop edges in 1 us with 30 mV 100 MHz bounce, quiet input, lower threshold code 9
      - at most 0
-     - 
+     - 0
      - edges
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met on the schematic
    * - power-down release to ready, transistors with the sequencer
      - at most 300
-     - 
+     - 282.83
      - ns
-     - 
-     - 
-     - 
-     - not measured
+     - ss_hot
+     - 262.44
+     - 282.83
+     - met on the schematic
    * - differential chain output at ready against its settled value
      - at most 2
-     - 
+     - 4.455
      - mV
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 3.127
+     - 4.455
+     - missed on the schematic
    * - stop edges while ready is low, with pulses through power-down entry and wake-up
      - at most 0
-     - 
+     - 0
      - edges
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met on the schematic
    * - all supplies, awake and idle with the clock running
      - at most 15
      - 14.347
@@ -264,20 +264,20 @@ Figures from the full CI run (.ci/run on a clean clone of commit 507d1a7, 20 and
      - met on the schematic
    * - analog supply in power-down with the clock stopped
      - at most 5
-     - 2.1114
+     - 2.7897
      - uA
      - ff_hot
-     - 2.1114
-     - 2.1114
+     - 2.7897
+     - 2.7897
      - met on the schematic
    * - lower threshold at code 9 from DAC and comparator mismatch, referred to the chain output, untrimmed
      - at most 3
-     - 
+     - 3.6604
      - mV
-     - 
-     - 
-     - 
-     - not measured
+     - ff_hot, sigma of 30 samples
+     - 2.837
+     - 3.6604
+     - missed on the schematic
    * - wake-up, then one 9 uA pulse gives stop1, stop3 and stop2 once each, in order
      - at least 1
      - 1
@@ -296,10 +296,10 @@ Figures from the full CI run (.ci/run on a clean clone of commit 507d1a7, 20 and
      - met on the schematic
    * - phase margin of the shunt-feedback loop of each TIA half
      - at least 45
-     - 54.29
+     - 54.3
      - deg
      - ff_cold
-     - 54.29
+     - 54.3
      - 83.56
      - met on the schematic
    * - 1 when the constant-gm core reaches 5% of its final current within 100 ns, from power-down release and from a 1 us supply ramp
@@ -320,12 +320,12 @@ Figures from the full CI run (.ci/run on a clean clone of commit 507d1a7, 20 and
      - met on the schematic
    * - model stop1 walk against the transistors, same sweep
      - at most 100
-     - 
+     - 37.4
      - ps
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 37.4
+     - 37.4
+     - met on the schematic
    * - self-checking bench of the sequencer around the model
      - at most 0
      - 0
@@ -384,12 +384,12 @@ Figures from the full CI run (.ci/run on a clean clone of commit 507d1a7, 20 and
      - met on the schematic
    * - stop edges in 300 ns of bounce with the dummy 1 % high and 1 % low and device mismatch
      - at most 0
-     - 
+     - 0
      - edges
-     - 
-     - 
-     - 
-     - not measured
+     - tt sample 1
+     - 0
+     - 0
+     - met on the schematic
    * - stop1 edges beyond the first in the slot of each sweep pulse
      - at most 0
      - 7
@@ -490,7 +490,7 @@ from the sign-off run named in section 4, with rx_core extracted and the
 other blocks as schematics.
 
 The chain's transimpedance against frequency at the five corners comes
-from chain_ac.
+from chain_ac run alone at the five corners, as its two rows in section 4.
 
 .. image:: chain_zt.png
    :width: 80%
