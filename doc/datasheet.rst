@@ -463,7 +463,8 @@ The analog supply current of each block, awake with the offset loop
 acquiring and the thresholds at codes 9 and 30, is given in the following
 table. It comes from an operating point of the blocks with rx_core
 extracted and the others as schematics (`make block-current`,
-benches/datasheet/block_current.sp). The two comparators are counted
+benches/datasheet/block_current.sp, run on commit 4ce996f after the DAC
+predecoder change, with the same figures as before it). The two comparators are counted
 together, as are the two DACs. The static current of vddd is below 1 uA at
 every corner; the supply bench gives the whole macro's active current.
 
