@@ -437,6 +437,15 @@ The TDC removes walk with the pulse width and the rise time. The tables
 below give, for each corner, the stop1 delay, the width stop2 - stop1 and
 the rise time stop3 - stop1 over the amplitude sweep, with the lower
 threshold at the code nearest 0.9 uA and the upper at code 30.
+The transistor figures come from the walk bench of the full CI run of
+commit e5c3cbd, with rx_core extracted and the other blocks as schematics.
+The model figures beside them come from the real-number model with the
+parameters that the model bench fitted at the same corner (model bench run
+alone at each corner, with the chain pulses in 0.1 ns steps as committed
+after e5c3cbd), over the same 13 amplitudes and codes. A dash marks a pulse
+that gave no stop3. The model's fine sweeps over 241 amplitudes are in
+model_sweep_tt.rst and its siblings for the other corners
+(`make model-sweep`).
 
 .. include:: datasheet_tables.rst
 

@@ -65,12 +65,14 @@ ip11 0 apd pulse(0 569.21u {first+10*spacing} 1.5n 1.5n 1.5n 1)
 ip12 0 apd pulse(0 1.0122m {first+11*spacing} 1.5n 1.5n 1.5n 1)
 ip13 0 apd pulse(0 1.8m    {first+12*spacing} 1.5n 1.5n 1.5n 1)
 
-* Steps are held to 0.2 ns, as in the whole-macro decks.
+* Steps are held to 0.1 ns: at 0.2 ns, as in the whole-macro decks, the
+* ff_cold run stopped at the edge of the 32 uA pulse with "timestep too
+* small" at the package node of vdda (model, ff_cold).
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vop) v(von) v(compl) v(compu) v(compl_d) v(stop1)
-tran 0.2n 340n
+tran 0.1n 340n
 wrdata chain_pulses.txt v(vop) v(von) v(compl) v(compu) v(compl_d) v(stop1)
 echo "first_s = 10e-9" > chain_pulses_values.txt
 echo "spacing_s = 25e-9" >> chain_pulses_values.txt
