@@ -136,7 +136,7 @@ above the tables.
 
 .. results begin
 
-Figures from the full CI run (.ci/run on a clean clone of commit e5c3cbd, 21 December 2026, 109 minutes): signoff run of signoff/bomlix.toml (first table), rx_core simulated as its extraction and the other blocks as schematics. In that run the chain_ac operating point failed at ss_cold, so the transimpedance and bandwidth rows here come from chain_ac run alone at the five corners after its transient fallback was mended (commit 199584f); at the other four corners it gave the figures of the full run. The second table is signoff run of signoff/rx_core.toml on a clean clone of commit 199584f, which the full run did not reach. signoff/pending gives why each missed row is open.
+Figures from the full CI run (.ci/run on a clean clone of commit e5c3cbd, 21 December 2026, 109 minutes): signoff run of signoff/bomlix.toml (first table), rx_core simulated as its extraction and the other blocks as schematics. In that run the chain_ac operating point failed at ss_cold, so the transimpedance and bandwidth rows here come from chain_ac run alone at the five corners after its transient fallback was mended (commit 199584f); at the other four corners it gave the figures of the full run. The model row gave 37.4 ps in the full run; with the model's chain pulses in 0.1 ns steps (commit ea734d2) the model bench run alone at tt gives 19.4 ps. The second table is signoff run of signoff/rx_core.toml on a clean clone of commit 199584f, which the full run did not reach. signoff/pending gives why each missed row is open.
 
 .. list-table::
    :header-rows: 1
