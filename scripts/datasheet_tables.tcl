@@ -22,17 +22,10 @@ for {set index 0} {$index < 13} {incr index} {
     lappend amplitudes [expr {1.8 * 10 ** ($index / 4.0)}]
 }
 
-# The model bench's log mixes progress lines with its figures
-proc model_values {log} {
-    if {![file exists $log]} {
-        error "datasheet_tables: $log is missing"
-    }
-    return [fit::figures [fit::read_text $log]]
-}
-
 foreach corner $corners {
     set figures($corner) [measure::read_values [file join $run spec walk $corner post.log]]
-    set model($corner) [model_values [file join $models $corner command.log]]
+    # the model bench's log mixes progress lines with its figures
+    set model($corner) [fit::figures [fit::read_text [file join $models $corner command.log]]]
 }
 
 proc cell {table corner name} {
