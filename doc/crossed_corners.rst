@@ -31,20 +31,20 @@ ss_cold_high    ss       1.26      -40       wcs
 2. Results
 ----------
 
-Every bench ran to its end at every crossed corner, and every row that its
-figures feed was met. The figures are given in the following table, all
-from the run of this revision (chain_ac, tia_loop, offset_loop, startup,
-threshold_codes and function).
+Every row that the figures feed was met at every crossed corner. The
+figures are given in the following table, from the run of this revision
+(chain_ac, tia_loop, offset_loop, startup, threshold_codes and function,
+rx_core extracted).
 
 ==============  =======  =====  =====  ======  =======  ==========  =========  =====  =======
 Corner          Zt       BW     TIA    Offset  Start-   Trip,       Trip,      Codes  Wake
                 (dBOhm)  (MHz)  PM     PM      up (ns)  code 9      code 63    in     (ns)
                                 (deg)  (deg)            (mV)        (mV)       order
 ==============  =======  =====  =====  ======  =======  ==========  =========  =====  =======
-ss_cold_bcs     92.70    431    65.5   73.4    6.0      23.6        163.7      yes    262.8
-ss_hot_bcs      90.67    319    84.1   86.8    7.4      24.5        166.4      yes    272.8
+ss_cold_bcs     92.70    431    65.5   73.4    6.1      23.6        163.7      yes    262.8
+ss_hot_bcs      90.67    319    84.1   86.8    7.5      24.5        166.4      yes    272.8
 ff_cold_wcs     96.88    396    59.1   73.8    3.9      28.4        198.6      yes    262.5
-ff_hot_low      91.12    332    84.0   87.0    5.6      24.3        167.7      yes    262.6
+ff_hot_low      91.12    332    84.0   87.0    5.6      24.3        167.7      yes    262.5
 ff_hot_low_wcs  93.78    302    82.1   85.3    5.5      29.0        201.9      yes    262.6
 ss_cold_high    95.66    401    57.0   71.3    4.9      28.0        195.6      yes    262.7
 ==============  =======  =====  =====  ======  =======  ==========  =========  =====  =======
@@ -53,6 +53,19 @@ The function bench gave stop1, stop3 and stop2 exactly once each and in
 that order at every crossed corner. The start-up time is from power-down
 release to 5 % of the core current, and the wake time from pd release to
 ready at the default counts.
+
+With the single-device DAC predecoders and the power-down string current,
+the function bench first stopped at its operating point at ss_cold_bcs.
+Gmin and source stepping stalled on the DAC string of comp L, and the
+transient operating point that ngspice then starts from their last state
+gave "timestep too small". The function bench now takes its operating point
+by the transient alone, from zero, in 1 ns steps over 2 us. At ss_cold_bcs
+it then gives a wake time of 262.8 ns and a stop1 delay of 2.04 ns at 9 uA
+(function, ss_cold_bcs). At the five locked corners its wake times and
+stop1 delays stay within 1 ps of the CI run before the change (function,
+each corner run alone).
+The other whole-macro benches keep the default and were not run at the
+crossed corners.
 
 3. Margins
 ----------
