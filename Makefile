@@ -97,7 +97,7 @@ sim: netlists cosim
 # block benches at tt, each in its own folder with the kit's start-up file
 BLOCK_BENCHES := $(wildcard benches/block/*_tb.sp)
 
-blocks: netlists
+blocks: netlists $(CORE_EXTRACTED)
 	@for deck in $(BLOCK_BENCHES); do \
 	    name=$$(basename $$deck .sp); mkdir -p build/blocks/$$name; \
 	    cp $(KIT)/libs.tech/ngspice/.spiceinit build/blocks/$$name/; \

@@ -672,3 +672,329 @@ mismatch. The next steps are a smaller share of offset from the second
 stage and shorter stage time constants on a slow ramp, or a return to the
 latch of entry 19 with a preamplifier whose gain is a ratio of rppd to the
 constant-gm bias resistor, so that it holds over temperature.
+
+25. Ghost stops after overload, damping not adopted
+---------------------------------------------------
+
+Without the feedback capacitors of entry 10, every pulse from 56.9 uA up
+gave a second stop1 about 8 ns after the pulse began, seven at ss_cold and
+seven at ff_cold (walk, rx_core extracted, CI run of the previous revision).
+When the clamp releases, the chain output swings about 0.4 V below its
+baseline and then comes back up by as much as 146 mV at ss_cold and 96 mV at
+ff_cold, well over the trip at codes 14 and 16. The differential TIA output
+rings 17 mV (ss_cold) and 9 mV (ff_cold) past its baseline on the way back,
+and the post-amplifiers, with a gain of about 12, carry that ring to the
+comparators. The loads have their highest output resistance at -40 C, so
+each TIA loop is underdamped there and the chain peaks by 1.4 dB.
+
+A 4 kOhm rppd resistor between the two TIA outputs was tried to damp the
+differential recovery. Both outputs rest at nearly the same voltage, so it
+carries almost no current at rest, and it leaves the common mode, which
+carries the supply bounce, as it was. Each half sees it in parallel with its
+own output resistance, which lowers the loop Q most where that resistance is
+highest, at the cold corners. At the hot corners the loops are already
+overdamped, and their bandwidth follows the loop gain, so the resistor costs
+bandwidth there too. It was drawn as one segment (w 1 um, l 15.3 um) beside
+the feedback resistors, with tn at its near end. The TIA outputs then carried
+108.4 fF (tp) and 113.9 fF (tn) of wiring, 5.5 fF apart against 4.6 fF
+before (rx_core extracted).
+
+The candidates were tried on the overload block bench, which sends 57 uA,
+300 uA and 1.8 mA into the chain with the offset loop held. Each element was
+added to a copy of the extracted netlist of rx_core, the resistors and the
+series R-C as plain elements and the capacitors across Rf as cap_cmim. The
+rebound is the largest chain output between 7.5 and 40 ns after the 1.8 mA
+pulse at ss_cold, where the code 9 threshold is 27.6 mV. The table below
+gives the results.
+
+=====================================  ===========  ==============  ===========
+Damping                                Rebound      Bandwidth at    Peaking at
+                                       (mV)         ss_hot (MHz)    ss_cold (dB)
+=====================================  ===========  ==============  ===========
+None                                   146          303             1.42
+15 fF across each Rf                   72           270
+20 fF across each Rf                   60           263             0.51
+30 fF across each Rf                   37
+1 kOhm and 1 pF from each output                    230             1.22
+8 kOhm between the outputs             62           271             0.53
+4 kOhm between the outputs             22.6         242             0.08
+=====================================  ===========  ==============  ===========
+
+A feedback capacitor removes less of the rebound than the resistor for the
+same bandwidth. The series R-C at each output put a shelf into the response
+near 160 MHz. Combining 6 kOhm with 10 fF across each Rf gave nearly the
+same bandwidth and peaking as 4 kOhm alone. At ff_cold the 4 kOhm resistor
+left a rebound of 26.6 mV on this bench, where the code 9 threshold is 23.7 mV.
+
+With the layout redrawn and extracted, the figures are as in the table below
+(walk, chain_ac, tia_loop and chain_noise, rx_core extracted). The figures
+before are from the CI run of the previous revision.
+
+=================================  ========  ============  ============
+Figure                             Corner    Before        After
+=================================  ========  ============  ============
+Ghost stops                        ss_cold   7             0
+Ghost stops                        ff_cold   7             0
+Largest rebound (mV)               ss_cold   146.3         22.7
+Largest rebound (mV)               ff_cold   95.6          15.9
+Walk code                          ss_cold   14            12
+Walk code                          ff_cold   16            14
+Stop1 walk (ns)                    ss_cold   1.640         1.723
+Stop1 walk (ns)                    ff_cold   1.474         1.573
+Stop1 walk (ns)                    ss_hot    1.810         1.910
+Overload margin (mV)               ss_cold   20.5          20.6
+Overload margin (mV)               ff_cold   20.0          20.0
+Chain bandwidth (MHz)              tt        410.8         348.0
+Chain bandwidth (MHz)              ss_cold   379.5         321.3
+Chain bandwidth (MHz)              ss_hot    302.7         249.2
+Chain bandwidth (MHz)              ff_cold   470.6         403.4
+Chain bandwidth (MHz)              ff_hot    343.2         288.6
+Chain peaking (dB)                 ss_cold   1.42          0.14
+Chain peaking (dB)                 ff_cold   1.41          0.18
+Transimpedance (dBOhm)             ff_hot    91.84         91.73
+TIA phase margin, A half (deg)     ff_cold   54.3          66.2
+Input noise (nA)                   ff_cold   124.95        104.58
+=================================  ========  ============  ============
+
+The thresholds of the walk codes scale from code 9 on the block bench to
+about 37 mV at both cold corners, so the rebound stays 14 to 21 mV below
+them. That margin is only about three times the chain's output noise at
+ff_cold (5.7 mV rms, chain_noise), so a rare ghost stop in noise remains
+possible after a large pulse. The lower bandwidth lengthens the walk by
+about 0.1 ns, and ff_cold no longer meets the 1.5 ns limit.
+
+The wider TIA group moves every later item of the bottom row by 4.2 um, and
+the channel router then assigns some tracks in another order. ib_off now
+takes the track that the reference hold node off_vr had, and off_vr runs
+beside acquire, so their coupling grows from 1.7 to 7.2 fF. The held chain
+output after wake-up moved from -1.7 to -6.3 mV at ss_cold, from -2.1 to
+-8.0 mV at ff_cold and from 1.5 to -2.4 mV at ss_hot (walk, before the first
+pulse), and the walk codes fell with it. The wake-up settling error grew
+from 3.45 to 9.54 mV at ss_cold and from 4.46 to 11.27 mV at tt (wakeup),
+and the residual after a positive offset from -1.8 to -6.1 mV at ss_cold. A
+copy of this layout that gives off_vc and off_vr free tracks on either side,
+as the TIA loop nets have, needs no further track and lowers that coupling
+to 3.0 fF. Its residuals after a positive and a negative offset are -2.5 and
+-4.0 mV at ss_cold, against -1.8 and -3.5 mV before, but the late echo still
+leaves -7.7 mV against -2.6 mV (wakeup, ss_cold). The hold nodes must
+therefore be routed apart from acquire before this layout of rx_core is
+final.
+
+A damping that acts only at the cold corners, or a clamp that holds the TIA
+output closer to its baseline, so that the release starts from a smaller
+step, would give back the bandwidth.
+
+The change was not adopted, because the redrawn core moved the hold
+couplings of the offset loop and with them the wake-up settling error, and
+because it lengthens the walk. ghost_stops stays missed at ss_cold and
+ff_cold until the damping and a routing of the hold nodes apart from acquire
+go into the same layout of rx_core.
+
+26. Offset loop settling and hold step, not adopted
+---------------------------------------------------
+
+The settling error at wake-up missed its 2 mV limit at every corner, with
+3.13 to 4.46 mV (wakeup, CI run, rx_core extracted). A block deck holds the
+chain, the bias cell and both comparators and DACs, with the enables and
+acquire driven at the sequencer's edges for the default counts and -1 uA at
+the input (rx_offset_tb, ss_cold, rx_core extracted). It showed two causes
+that act with no echo at all.
+
+At the hold the chain output was still 2.08 mV from its settled value, and
+it approached that value with a time constant of about 180 ns. The acquire
+switches were 0.5 um wide. At ss_cold the hold capacitors sit near 0.6 V,
+where neither half of each transmission gate is well on, and each switch
+had about 200 kOhm. CR therefore followed d1 with that time constant, and
+the OTA, with a gain of about 20, had to move vc along with it. The four
+switches are now 2 um wide. CR follows d1 with about 30 ns, and the output
+is within 0.06 mV of its settled value at the hold. The loop crosses at
+12.7 MHz with 72.8 degrees of phase margin (offset_loop, ss_cold).
+
+The held output then stepped by -1.38 mV at the hold, against 0.06 mV in
+the schematic. The wiring coupled the acquire lines unequally to the two
+hold capacitors: acquire to vr 1.66 fF against 0.33 fF to vc, and acq_n
+1.37 fF to vc against 1.01 fF to vr, so the charges of the falling and the
+rising edge no longer cancelled in vc - vr. The switches and the acquire
+inverter PMOS now lie together at the end of the bottom row, the hold nets
+and both acquire lines keep a free track on either side in the channel, and
+off_m22 has off_d1 beside its gate. The imbalance of the four couplings
+falls from 1.69 to 0.30 fF. The hold step is -0.07 mV at tt, 0.02 mV at
+ff_cold and -0.22 mV at ss_cold (rx_offset_tb, hold at the default count).
+
+With the wider switches, the late echo became worse. The OTA output, which
+the echo drives to its rail during the freeze, is now reconnected through
+less resistance and a larger node capacitance, and at tt it stepped the
+held output by about 11 mV one cycle before the hold, which left a late
+echo error of -6.86 mV (wakeup, tt, with the previous sequencer). The
+sequencer of entry 23, which holds the loop to the end of acquisition after
+an echo in the late half, is therefore part of this change.
+
+The table gives the settling error with both changes, with rx_core
+extracted and the other blocks as schematics (wakeup, each corner run
+alone). The errors before are from the CI run.
+
+=========  ===========  ============  ============  ============  ===========
+Corner     Before (mV)  Positive      Negative      Late echo     After (mV)
+                        (mV)          (mV)          (mV)
+=========  ===========  ============  ============  ============  ===========
+tt         4.46         0.14          0.01          -0.71         0.71
+ss_cold    3.45         -0.16         -0.26         -0.94         0.94
+ss_hot     4.25         0.41          0.86          0.01          0.86
+ff_cold    3.13         0.30          0.18          -1.01         1.01
+ff_hot     3.22         0.35          0.30          0.14          0.35
+=========  ===========  ============  ============  ============  ===========
+
+The wake time is at most 282.8 ns (ss_hot), with no masked edge at any
+corner, and the chain's transimpedance and bandwidth are unchanged (94.43
+dBOhm and 410.9 MHz, chain_ac, tt). The sequencer flow still meets timing
+with 5.78 ns of setup and 0.07 ns of hold slack. In the block deck the
+settling error with -1 uA falls from -3.46 mV to -0.28 mV (rx_offset_tb,
+ss_cold). The offset loop keeps at least 72.8 degrees of phase margin
+(offset_loop, all five corners), and it is slowest at ss_hot, where it
+crosses at 5.0 MHz and the negative offset is still about 1 mV from settled
+at the hold.
+
+The change was not adopted, because it breaks the bounce bench. At ff_cold
+ready never rises: under the bounce the chain output swings between -28.5
+and 29.1 mV from 120 ns on, against -15.4 to 15.4 mV before, so comp L
+trips in every bounce cycle, the freeze is never armed and acquisition
+never ends (bounce, ff_cold). The likely cause is that the wider switches
+pass more of the 100 MHz ripple of d1 and of the OTA output onto the hold
+capacitors, where the correction pair turns their difference into chain
+output. At tt and ff_hot the transient stops with "timestep too small" at
+134.07 and 133.58 ns. At tt, where it also stops with the previous
+sequencer, the chain output is then still settling under the bounce and
+lies near the comp L trip. At ss_cold the power-down operating point fails,
+with singular matrices reported at DAC and logic nodes, as in entry 22. At
+ss_hot the bench completes with no false stop, but the chain output is held
+3.9 mV off under the bounce against 0.8 mV before (peak of 6.28 against
+2.82 mV). The CI run of the previous revision completed the bench at every
+corner. In the block deck with 30 mV of bounce both hold capacitors carry
+44 to 56 mV of ripple when the hold is made, and the hold step is 1.7 mV
+with this layout against -1.9 mV with the previous one (rx_offset_tb,
+ss_hot, output averaged over one bounce period). The function and supply
+benches complete at ss_cold (function and supply, ss_cold).
+
+The late echo error is now set by the echo itself. In the main run with the
+positive offset the held output first falls by 1.0 mV at tt and by 1.5 mV
+at ff_cold, because the OTA integrates the rising chain output before the
+freeze takes effect. It then recovers by 0.2 to 0.5 mV while the OTA
+output, which the echo drove to about 1.09 V, returns to its balance level
+and couples back onto vc, mostly through the 1.9 fF of wiring between ota
+and vc (rx_offset_tb with the freeze 1.5 ns into a 9 uA echo, ss_cold). An
+echo early in the late half keeps the residual that the loop has at that
+moment, as entry 23 describes. At ss_hot with the positive offset the
+freeze is armed with 12 to 16 mV left, so such an echo would leave a held
+error of that size.
+
+Sense input switches that open with the hold switch would keep the OTA
+output at vc through an echo, so that the freeze could end without a step
+and the sequencer of entry 23 would not be needed. They were tried, but
+each placement of their acq_n and acquire pins upset the balance of the
+hold couplings (1.4 to 3.5 fF against 0.30 fF). The next steps are acquire
+switches that keep the bounce ripple of d1 and of the OTA output off the
+hold capacitors while still settling at ss_cold (for example a low-pass
+between d1 and its switch, or a reference sampled from a quieter node),
+those input switches with the hold couplings balanced again, and a faster
+loop at ss_hot.
+
+27. Comparator first-stage gain, not yet adopted
+------------------------------------------------
+
+Entry 24 left threshold_sigma at 2.83 mV at ss_hot and 3.08 mV at ff_hot.
+A mismatch bench of the comparator alone (ideal DAC lines at code 9, ib at
+20 uA, the mean of the two trips of one DC path) switches the kit's
+mismatch on for one group of devices at a time. For the comparator of
+entry 24 it gave the shares below, referred to the chain output
+(comparator mismatch bench, ss_hot, 25 samples a group, schematic).
+
+=============================================  ==========
+Devices                                        Share (mV)
+=============================================  ==========
+Input pairs M1A, M1B, M2A, M2B                 1.50
+First-stage loads and degeneration resistors   0.80
+Second stage (M3A, M3B and their loads)        1.54
+Third stage, output pair and mirror            1.25
+Tails and hysteresis devices                   0.09
+=============================================  ==========
+
+The first stage had a gain of 1.0 at ss_hot (comparator corner bench), so
+the later stages together set more of the offset than the input pairs.
+The kit also gives every device an absolute length spread of 2 nm, which
+weighs on the short devices of the later stages.
+
+The four degeneration resistors were removed. The pair Gm then rose to the
+device gm of about 2.7 mS, and the first-stage gain into the same 650 Ohm
+loads was 1.40 to 2.31 over the corners. Larger loads did not raise it
+further. At ss_hot the pairs then reach the edge of saturation, and their
+output conductance, about 0.25 mS a device at L 0.5 um, takes the gain
+back: 775 Ohm gave 1.62 at ss_hot and 1.43 at ff_hot, and 850 Ohm gave
+1.38 at ss_hot. The hysteresis is Ih over the higher Gm, so MHT was made 2.9 um
+wide, for about 20 uA, for about 10 mV or more at code 9 at every
+corner.
+
+Three larger areas were tried and not kept.
+
+- A second-stage pair of 48/0.5 um gave 1.93 mV at ff_hot and 1.77 mV at
+  ss_hot (threshold, 30 samples), against 2.11 and 1.90 mV without it, but it
+  lengthened the slow crossing by 0.055 ns at ss_hot (comparator corner
+  bench). The walk with it was 1.87 ns at ss_hot, with code 8 at a trip of
+  0.93 uA (walk).
+- A threshold pair of 68/0.71 um, the W/L of the signal pair at twice its
+  area, lowered the sigma at ff_hot from 2.26 to 2.14 mV with the wider
+  second-stage pair (comparator mismatch bench, the same 30 samples). The
+  two pairs then compress differently, and near code 63 the trip moved by
+  17 to 20 mV at the cold corners, with 50 to 56 mV of hysteresis
+  (comparator corner bench, ss_cold and ff_cold).
+- A third-stage pair of 12/0.35 um added 0.04 ns to the fast crossing at
+  ss_hot, because its gates load the 4 kOhm second-stage outputs.
+
+The changed comparator gives the figures below (threshold with 30 mismatch
+samples a corner, comparator corner bench without mismatch, schematic).
+Both delays are taken from the threshold on the ramps of entry 24, so the
+slow one includes the climb to the rising trip, 0.17 to 0.23 ns.
+
+=========  ==========  ============  =========  =========  =======  =======  ======
+Corner     Threshold   Hysteresis    Gain at    Gain at    Slow     Fast     Supply
+           sigma (mV)  (mV)          code 9     code 63    (ns)     (ns)     (mA)
+=========  ==========  ============  =========  =========  =======  =======  ======
+tt         1.79        11.0 to 12.0  1.88       0.83       1.00     0.54     1.76
+ss_cold    1.74 (27)   10.0 to 11.0  2.31       0.47       1.02     0.62     1.69
+ss_hot     1.90        13.0 to 14.0  1.57       1.01       1.23     0.66     1.67
+ff_cold    1.76        9.5 to 10.5   2.08       0.45       0.89     0.47     1.85
+ff_hot     2.11        12.5 to 13.5  1.40       0.90       1.07     0.51     1.82
+=========  ==========  ============  =========  =========  =======  =======  ======
+
+The gain is that of the first stage alone, taken 2 mV below the rising
+trip. At ss_cold only 27 of the 30 samples had run, and their sigma is
+given. Without degeneration the pairs compress near code 63, where the gain
+falls to about 0.45 and the hysteresis grows to 38 to 42 mV at the cold
+corners (comparator corner bench). The threshold pair remains a copy of the
+signal pair, so the trip itself stays within 5 mV of the code there. With
+the DAC, the trips at ss_cold are 0, 27.7, 92.0 and 198.7 mV at codes 0, 9,
+30 and 63, with 49.5 mV of hysteresis at code 63, and threshold_span is met
+(threshold_codes, ss_cold).
+
+The walk at ss_hot is 1.82 ns against 1.81 ns with the landed comparator,
+with both orders monotonic, no ghost stops and 32.1 mV of overload margin
+(walk, ss_hot). The code chosen is 9, whose trip lies at 0.906 uA against
+0.855 uA before. From the rising trip, the slow crossing now takes 0.34 ns
+longer than the fast one, against 0.43 ns for the landed comparator and
+0.44 ns for that of entry 24 (comparator corner bench, ss_hot), so the
+comparator's share of the walk is smaller and the higher trip takes most of
+that back. stop1_walk stays missed.
+
+The change meets threshold_sigma at every corner with at least 0.89 mV of
+margin and keeps the walk at ss_hot within 0.012 ns of the landed
+comparator. The supply rises by about 0.05 mA a comparator at tt. Only the
+walk at ss_hot and threshold_codes at ss_cold were run at the whole-macro
+level, and the corner bench at ff_cold failed its operating point on the
+code 0 path, so the convergence of the other benches at the cold corners is
+still to be shown. Most of the walk now lies in the pulse and the chain
+(entry 14).
+
+The change is not adopted in this revision. Only threshold at every
+corner, threshold_codes at ss_cold and the walk at ss_hot were run with it.
+The other whole-macro benches, the walk at the other corners, single_stops,
+bounce_skew, the model bench and the faults were not, and the failed
+operating point of the corner bench at ff_cold has to be understood first.
