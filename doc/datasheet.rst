@@ -136,7 +136,7 @@ above the tables.
 
 .. results begin
 
-Figures from the full CI run (.ci/run on a clean clone of commit e5c3cbd, 21 December 2026, 109 minutes): signoff run of signoff/bomlix.toml (first table), rx_core simulated as its extraction and the other blocks as schematics. In that run the chain_ac operating point failed at ss_cold, so the transimpedance and bandwidth rows here come from chain_ac run alone at the five corners after its transient fallback was mended (commit 199584f); at the other four corners it gave the figures of the full run. The model row gave 37.4 ps in the full run; with the model's chain pulses in 0.1 ns steps (commit ea734d2) the model bench run alone at tt gives 19.4 ps. The second table is signoff run of signoff/rx_core.toml on a clean clone of commit 199584f, which the full run did not reach. signoff/pending gives why each missed row is open.
+Figures from the full CI run (.ci/run on a clean clone of commit 92b6167, 21 December 2026, 105 minutes): signoff run of signoff/bomlix.toml (first table) and of signoff/rx_core.toml (second table), rx_core simulated as its extraction and the other blocks as schematics. signoff/pending gives why each missed row is open.
 
 .. list-table::
    :header-rows: 1
@@ -320,11 +320,11 @@ Figures from the full CI run (.ci/run on a clean clone of commit e5c3cbd, 21 Dec
      - met on the schematic
    * - model stop1 walk against the transistors, same sweep
      - at most 100
-     - 37.4
+     - 19.4
      - ps
      - tt
-     - 37.4
-     - 37.4
+     - 19.4
+     - 19.4
      - met on the schematic
    * - self-checking bench of the sequencer around the model
      - at most 0
@@ -438,11 +438,12 @@ below give, for each corner, the stop1 delay, the width stop2 - stop1 and
 the rise time stop3 - stop1 over the amplitude sweep, with the lower
 threshold at the code nearest 0.9 uA and the upper at code 30.
 The transistor figures come from the walk bench of the full CI run of
-commit e5c3cbd, with rx_core extracted and the other blocks as schematics.
+commit 92b6167, with rx_core extracted and the other blocks as schematics
+(the walk bench of the run of e5c3cbd gave the same figures).
 The model figures beside them come from the real-number model with the
 parameters that the model bench fitted at the same corner (model bench run
-alone at each corner, with the chain pulses in 0.1 ns steps as committed
-after e5c3cbd), over the same 13 amplitudes and codes. A dash marks a pulse
+alone at each corner, with the chain pulses in 0.1 ns steps), over the
+same 13 amplitudes and codes. A dash marks a pulse
 that gave no stop3. The model's fine sweeps over 241 amplitudes are in
 model_sweep_tt.rst and its siblings for the other corners
 (`make model-sweep`).
@@ -500,7 +501,7 @@ from the sign-off run named in section 4, with rx_core extracted and the
 other blocks as schematics.
 
 The chain's transimpedance against frequency at the five corners comes
-from chain_ac run alone at the five corners, as its two rows in section 4.
+from chain_ac.
 
 .. image:: chain_zt.png
    :width: 80%

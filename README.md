@@ -36,7 +36,7 @@ extracted. The first table is the receiver macro, the second the drawn core
 alone.
 
 <!-- results begin -->
-Figures from the full CI run (.ci/run on a clean clone of commit e5c3cbd, 21 December 2026, 109 minutes): signoff run of signoff/bomlix.toml (first table), rx_core simulated as its extraction and the other blocks as schematics. In that run the chain_ac operating point failed at ss_cold, so the transimpedance and bandwidth rows here come from chain_ac run alone at the five corners after its transient fallback was mended (commit 199584f); at the other four corners it gave the figures of the full run. The model row gave 37.4 ps in the full run; with the model's chain pulses in 0.1 ns steps (commit ea734d2) the model bench run alone at tt gives 19.4 ps. The second table is signoff run of signoff/rx_core.toml on a clean clone of commit 199584f, which the full run did not reach. signoff/pending gives why each missed row is open.
+Figures from the full CI run (.ci/run on a clean clone of commit 92b6167, 21 December 2026, 105 minutes): signoff run of signoff/bomlix.toml (first table) and of signoff/rx_core.toml (second table), rx_core simulated as its extraction and the other blocks as schematics. signoff/pending gives why each missed row is open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Figures from the full CI run (.ci/run on a clean clone of commit e5c3cbd, 21 Dec
 | phase margin of the shunt-feedback loop of each TIA half | at least 45 | 54.3 | deg | ff_cold | 54.3 | 83.56 | met on the schematic |
 | 1 when the constant-gm core reaches 5% of its final current within 100 ns, from power-down release and from a 1 us supply ramp | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | phase margin of the offset feedback loop while it acquires | at least 45 | 71.27 | deg | ss_cold | 71.27 | 86.43 | met on the schematic |
-| model stop1 walk against the transistors, same sweep | at most 100 | 37.4 | ps | tt | 37.4 | 37.4 | met on the schematic |
+| model stop1 walk against the transistors, same sweep | at most 100 | 19.4 | ps | tt | 19.4 | 19.4 | met on the schematic |
 | self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with 5% derate | at least 0 | 5.723 | ns | tt | 5.723 | 5.723 | met |
