@@ -93,6 +93,7 @@ Two commands serve a fresh machine:
 `make sequencer-bench` runs the self-checking sequencer testbench around the real-number model in Icarus.
 `make sequencer-reset` runs the Icarus reset test of the sequencer.
 `make flow` takes the sequencer through the stock OpenROAD flow and prints its worst slack and router violations.
+`make blocks` runs the block testbenches benches/block/*_tb.sp, with rx_core extracted first, and `tclsh benches/block/rx_comparator_corner.tcl CORNER` and `tclsh benches/block/rx_comparator_mc.tcl CORNER SAMPLES [INSTANCE ...]` give the comparator's gain, trips and delays and its offset by device group; all of them run outside CI.
 `make -j4 crossed` runs each block's shortest bench at the crossed corners of doc/crossed_corners.rst, outside CI.
 `make block-current` prints the supply current of each analog block at every corner, and `make plots` draws the datasheet's curves from the last complete sign-off run with gnuplot; both run outside CI.
 `make model-sweep` runs the real-number model over 241 amplitudes with the parameters that the model bench fitted at each corner in the last complete sign-off run, and writes doc/model_sweep_CORNER.rst; it also runs outside CI.
