@@ -998,3 +998,103 @@ corner, threshold_codes at ss_cold and the walk at ss_hot were run with it.
 The other whole-macro benches, the walk at the other corners, single_stops,
 bounce_skew, the model bench and the faults were not, and the failed
 operating point of the corner bench at ff_cold has to be understood first.
+
+28. Supply bounce on the reference hold capacitor, not yet adopted
+------------------------------------------------------------------
+
+With the 2 um acquire switches of entry 26 the bounce bench failed at two
+corners. At ff_cold ready never rose. During acquisition the chain output
+swung from -28.5 to +29.1 mV at the bounce frequency, so comp L rose in
+every bounce cycle and the freeze was never armed. At tt the transient
+stopped with "timestep too small" at 134.07 ns, while the chain output
+swung from -2.0 to +47.4 mV around the comp L trip (bounce, ff_cold and
+tt, rx_core extracted).
+
+The ripple reached the chain through the reference hold capacitor. d1 is
+the drain of the diode-connected load, so it follows vdda, while both hold
+capacitors and the correction pair refer to vssa. Against vssa, d1 carried
+72 mV peak to peak at ff_cold and 105 mV at tt. The 2 um switch and CR pass
+100 MHz with little loss at these corners, and vr carried 45 mV and 57 mV.
+vc follows the OTA output, a high-impedance node held by CH, and carried
+only 10 mV and 16 mV. The difference, 41 mV and 44 mV peak to peak between
+vc and vr, drove the correction pair (bounce, ff_cold from 200 to 260 ns
+and tt from 110 to 130 ns, hold capacitor nodes saved).
+
+An rppd of 15 kOhm (RD, 1 um by 57.6 um, drawn as three segments) was put
+between d1 and the switches M21 and M22. With CR it filters d1 with a time
+constant of 11 ns, to which the switch adds its own resistance. The switch
+alone gave about 3 ns at tt, judged from the ratio of the ripple on vr to
+that on d1. RD carries no DC current, so vr still settles to d1, and the
+switches keep their 2 um. The segments were placed at the end of the offset loop's
+substrate group, after off_m23, which keeps the hold couplings balanced.
+Acquire couples 0.60 fF to vr and 0.25 fF to vc, and acq_n 1.05 fF to vr
+and 1.01 fF to vc, an imbalance of 0.31 fF against 0.30 fF before (rx_core
+extracted). The first placement tried, at the start of the group, moved the
+tracks and raised the imbalance to 1.88 fF. DRC and LVS of rx_core pass.
+
+The table below gives the bounce bench with rx_core extracted and the other
+blocks as schematics. The figures before are those of entry 26, and the
+runs at tt and ff_cold were repeated with the hold capacitor nodes saved.
+The ripple is the chain output over the last 45 ns of acquisition.
+
+=========  ======================  ===========================================
+Corner     Before                  After
+=========  ======================  ===========================================
+tt         stops at 134.07 ns      ready at 212.6 ns, no false stop, peak
+                                   2.98 mV, ripple -4.4 to +7.0 mV
+ff_cold    ready never rises,      ready at 212.4 ns, no false stop, peak
+           ripple +-29 mV          3.20 mV, ripple -7.2 to +7.0 mV
+ss_cold    operating point fails   ready at 212.8 ns, no false stop, peak
+                                   3.89 mV
+ss_hot     held 3.9 mV off, peak   ready at 232.8 ns, no false stop, peak
+           6.28 mV                 3.47 mV, held 1.2 mV off
+ff_hot     stops at 133.58 ns      ready at 232.5 ns, no false stop, peak
+                                   2.18 mV
+=========  ======================  ===========================================
+
+At ff_hot the bench gives ready at 232.5 ns, no false stop and a peak of
+2.18 mV (bounce, ff_hot). At ss_cold the power-down operating point
+converges by source stepping after both gmin stepping methods fail, so the
+bench keeps its default operating point. As entry 22 found, which homotopy succeeds changes with
+small edits of the circuit, and the risk stays.
+
+The offset loop crosses at 12.55 MHz with 71.65 degrees of phase margin at
+ss_cold, against 12.7 MHz and 72.8 degrees before, and at 17.45 MHz with
+73.86 degrees at ff_cold (offset_loop). The path through d1 and vr adds a
+proportional term to the integrator, and RD slows it, but the margin moves
+by about one degree.
+
+The wake-up settling stays within its 2 mV limit at the two corners run,
+with less margin than before. The table gives the settling errors (wakeup,
+rx_core extracted, other blocks as schematics); the figures before are
+those of entry 26.
+
+=========  ===========  ============  ============  ============  ===========
+Corner     Before (mV)  Positive      Negative      Late echo     After (mV)
+                        (mV)          (mV)          (mV)
+=========  ===========  ============  ============  ============  ===========
+tt         0.71         -0.56         -0.67         -1.34         1.34
+ss_cold    0.94         -0.55         -0.60         -1.02         1.02
+=========  ===========  ============  ============  ============  ===========
+
+The wake time is 262.6 ns at tt and 262.8 ns at ss_cold, with no masked
+edge. Both offset signs now leave about -0.6 mV at both corners, where
+entry 26 had 0.3 mV or less, and the loss comes from the hold step. At tt
+the output is within 0.14 mV of its settled value just before the hold,
+and then steps by -0.69 mV with the positive offset and by -0.82 mV with
+the negative one (wakeup, tt, main and reference runs compared). The
+couplings of the acquire lines are unchanged, so the likely cause is the
+channel charge of M21 and M22. It used to leave on d1, which carries the
+gates of both load PMOS, and now leaves on d1_filtered, which has about
+10 fF of wiring behind RD, so more of it lands on CR. This has not been
+confirmed in the block deck. A capacitor from d1_filtered to vssa would
+give that charge a low-impedance path again, but it has not been tried.
+
+The bounce bench now completes at all five corners with no false stop.
+Wake-up settling was rerun at tt and ss_cold only, and the other corners,
+the block deck's hold step and the remaining benches have not been rerun
+with RD.
+
+This change and that of entry 26 are not yet adopted. The wake-up
+settling has run with it at tt and ss_cold only, and the other benches,
+the model bench and the faults have not run with the changed rx_core.
