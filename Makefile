@@ -94,7 +94,7 @@ main: netlists cosim
 sim: netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# block benches at tt, each in its own folder with the kit's start-up file
+# block benches, each in its own folder with the kit's start-up file
 BLOCK_BENCHES := $(wildcard benches/block/*_tb.sp)
 
 blocks: netlists $(CORE_EXTRACTED)

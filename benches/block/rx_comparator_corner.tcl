@@ -6,15 +6,10 @@
 # tclsh benches/block/rx_comparator_corner.tcl CORNER, from the project root
 # after `make netlists`.
 
+source [file join [file dirname [info script]] corners.tcl]
+
 set corner [lindex $argv 0]
-set corners {
-    tt      {tt typ 27  1.20}
-    ss_cold {ss wcs -40 1.14}
-    ss_hot  {ss wcs 125 1.14}
-    ff_cold {ff bcs -40 1.26}
-    ff_hot  {ff bcs 125 1.26}
-}
-lassign [dict get $corners $corner] mos res temp vdd
+lassign [block_corner $corner] mos res temp vdd
 
 set root   [pwd]
 set folder [file join $root build blocks rx_comparator_corner $corner]

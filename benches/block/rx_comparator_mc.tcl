@@ -16,18 +16,8 @@ if {$samples eq ""} {
     exit 2
 }
 
-# ----------------------------------------------------------------------------
-# Corners
-# ----------------------------------------------------------------------------
-
-set corners {
-    tt      {tt typ 27  1.20}
-    ss_cold {ss wcs -40 1.14}
-    ss_hot  {ss wcs 125 1.14}
-    ff_cold {ff bcs -40 1.26}
-    ff_hot  {ff bcs 125 1.26}
-}
-lassign [dict get $corners $corner] mos res temp vdd
+source [file join [file dirname [info script]] corners.tcl]
+lassign [block_corner $corner] mos res temp vdd
 
 set root   [pwd]
 set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
