@@ -88,10 +88,10 @@ doc/rx_core_layout.png: $(CORE_GDS) layout/picture.py
 # Runs
 # ----------------------------------------------------------------------------
 
-main: netlists cosim
+main: netlists cosim $(CORE_EXTRACTED)
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
-sim: netlists cosim
+sim: netlists cosim $(CORE_EXTRACTED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches, each in its own folder with the kit's start-up file
