@@ -13,9 +13,10 @@
 .param ramp_a=215n ramp_b=340n switch=285n first=400n spacing=20n
 
 * The upper threshold sits at code 63, far above the pulse: at code 30 a
-* 1.8 uA pulse peaks near 110 mV at tt and gives a true stop3.
+* 1.8 uA pulse peaks near 110 mV at tt and gives a true stop3. The clock
+* stops after 28 cycles, once ready has risen.
 xbench apd pd_src stop1 stop2 stop3 ready board_macro thl={code} thl_next={search ? 15 : code} thu=63
-+ thl_switch={switch} bias_cycles=2 amp_cycles=14
++ thl_switch={switch} bias_cycles=2 amp_cycles=14 clk_cycles=28
 vpd pd_src 0 pwl(0 {vddd} 10n {vddd} 10.1n 0)
 
 * search ramps, 20 nA/ns

@@ -167,4 +167,48 @@ test code-3 {the search script writes the code} -body {
     string trim [viewFile code.txt $folder]
 } -result 12
 
+# ----------------------------------------------------------------------------
+# walk sweep
+# ----------------------------------------------------------------------------
+
+# Four pulses from 310 ns, 60 ns apart, trip ramp from 215 ns. stop1 comes
+# 3.0, 2.5, 2.0 and 1.5 ns into each slot, widths grow by 1 ns a pulse and
+# stop3 follows on the last three. Every amplifier node rests at 0.6 V, and
+# each edge crosses mid-swing 10 ps after it starts.
+proc walk_case {values} {
+    set nodes {xbench.vdda xbench.vssa xbench.inp xbench.inn xbench.xdut.xcore.tp
+        xbench.xdut.xcore.tn xbench.xdut.xcore.xtia_xa xbench.xdut.xcore.xtia_xb
+        xbench.xdut.xcore.xtia_sa xbench.xdut.xcore.xtia_sb xbench.xdut.xcore.o1p
+        xbench.xdut.xcore.o1n xbench.xdut.xcore.xpa1_s xbench.xdut.xcore.xpa2_s
+        xbench.xdut.vop xbench.xdut.von}
+    set initial [list 0.0 0.0 0.0 1.2 0.0 {*}[lrepeat 14 0.6]]
+    set events {{260e-9 0 1.2} {270e-9 0 0.0}}
+    foreach index {0 1 2 3} delay {3.0e-9 2.5e-9 2.0e-9 1.5e-9} {
+        set start [expr {310e-9 + $index * 60e-9}]
+        set on [expr {$start + $delay}]
+        lappend events [list $on 0 1.2] [list [expr {$on + 10e-9}] 0 0.0]
+        set off [expr {$on + (5 + $index) * 1e-9}]
+        lappend events [list $off 1 1.2] [list [expr {$off + 3.3e-9}] 1 0.0]
+        if {$index > 0} {
+            set rise [expr {$on + (2.5 - 0.5 * $index) * 1e-9}]
+            lappend events [list $rise 2 1.2] [list [expr {$rise + 1.1e-9}] 2 0.0]
+        }
+    }
+    run_post walk.tcl [dict create walk.txt [logic [list stop1 stop2 stop3 {*}$nodes] $events 560e-9 $initial] \
+        walk_values.txt $values]
+}
+set walk_values "code = 12\nslope_a_per_s = 20\nramp_s = 215e-9\nfirst_s = 310e-9\nspacing_s = 60e-9\n"
+
+test walk-sweep-1 {a sweep of four pulses, its walk, order and margin} -body {
+    set output [walk_case "${walk_values}pulses = 4\n"]
+    list [figure $output trip_ua] [figure $output stop1_walk_ns] [figure $output width_monotonic] \
+        [figure $output rise_monotonic] [figure $output ghost_stops] [figure $output stop1_p00_ns] \
+        [figure $output stop1_p03_ns] [figure $output width_p02_ns] [figure $output overload_margin_mv]
+} -result {0.9002 1.5000 1 1 0 3.0100 1.5100 7.0000 600.0}
+
+test walk-sweep-2 {a pulse count that is missing or not a whole number fails} -body {
+    list [catch {walk_case $walk_values}] [catch {walk_case "${walk_values}pulses = 4.5\n"}] \
+        [catch {walk_case "${walk_values}pulses = 1\n"}]
+} -result {1 1 1}
+
 cleanupTests

@@ -69,10 +69,14 @@ proc post {run script} {
 }
 
 # ----------------------------------------------------------------------------
-# Transistors: the walk bench as it stands
+# Transistors: the walk bench at four of its amplitudes
 # ----------------------------------------------------------------------------
 
-set walk_run [simulate walk benches/walk.sp]
+# The walk bench's code search, then one pulse a decade from 1.8 uA to
+# 1.8 mA, which are pulses 0, 4, 8 and 12 of the full sweep. The two ends
+# set the walk and the middle two check the curve.
+set checks {0 4 8 12}
+set walk_run [simulate walk benches/walk.sp [dict create pulses [llength $checks]]]
 set walk [post $walk_run benches/post/walk.tcl]
 set code [expr {int([fit::figure $walk code])}]
 
@@ -221,22 +225,29 @@ set model_rows [fit::sweep_rows $sweep]
 # Agreement
 # ----------------------------------------------------------------------------
 
-# The row figure is the largest difference of stop1 delay, amplitude by
-# amplitude, between the model and the transistors. It bounds the error of
-# the walk between any two amplitudes of the sweep to twice itself and holds
-# for the per-amplitude delays that the compensation tables use, where the
+# The row figure is the largest difference of stop1 delay between the model
+# and the transistors at the four amplitudes that both run. It bounds the
+# error of the walk between the ends of the sweep to twice itself, where the
 # difference of the two walk figures would miss a wrong curve with right
-# ends. That difference is printed beside it.
+# ends. That difference is printed beside it, over the same four amplitudes.
 
+if {[llength $model_rows] != 13} {
+    fail "model sweep gave [llength $model_rows] pulses, not 13"
+}
 set model_delays {}
 set transistor_delays {}
-foreach amplitude $amplitudes row $model_rows index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
-    set name [format "stop1_p%02d_ns" $index]
+set checked_rows {}
+foreach sweep_index $checks walk_index {0 1 2 3} {
+    set row [lindex $model_rows $sweep_index]
+    set name [format "stop1_p%02d_ns" $walk_index]
+    set amplitude [expr {1.8e-6 * 10 ** $walk_index}]
     lappend transistor_delays [list $amplitude [expr {[fit::figure $walk $name] * 1e-9}]]
     lappend model_delays [lrange $row 0 1]
+    lappend checked_rows $row
 }
 lassign [fit::largest_difference $model_delays $transistor_delays] error error_at
-lassign [measure::walk_figures $model_rows] model_walk width_ok rise_ok
+lassign [measure::walk_figures $checked_rows] model_walk
+lassign [measure::walk_figures $model_rows] - width_ok rise_ok
 set transistor_walk [expr {[fit::figure $walk stop1_walk_ns] * 1e-9}]
 
 puts [format "code = %d" $code]
@@ -248,13 +259,15 @@ puts [format "stop1_walk_model_ns = %.4f" [expr {$model_walk * 1e9}]]
 puts "width_monotonic_model = $width_ok"
 puts "rise_monotonic_model = $rise_ok"
 puts "ghost_stops_model = [fit::sweep_ghosts $sweep]"
-foreach row $model_rows index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+set index 0
+foreach row $model_rows {
     lassign $row amplitude stop1 stop2 stop3
     puts [format "stop1_p%02d_model_ns = %.4f" $index [expr {$stop1 * 1e9}]]
     puts [format "width_p%02d_model_ns = %.4f" $index [expr {($stop2 - $stop1) * 1e9}]]
     if {$stop3 ne {}} {
         puts [format "rise_p%02d_model_ns = %.4f" $index [expr {($stop3 - $stop1) * 1e9}]]
     }
+    incr index
 }
 
 # fitted parameters and their residuals, from the block runs

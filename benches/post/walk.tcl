@@ -11,6 +11,11 @@ set table   [measure::read_table [file join $folder walk.txt]]
 set time    [measure::column $table time]
 set first   [measure::value $values first_s]
 set spacing [measure::value $values spacing_s]
+set pulses  [measure::value $values pulses]
+if {$pulses != int($pulses) || $pulses < 2 || $pulses > 13} {
+    error "walk: $pulses pulses in the sweep"
+}
+set pulses [expr {int($pulses)}]
 set low     [expr {0.3 * $vddd}]
 set high    [expr {0.7 * $vddd}]
 foreach name {stop1 stop2 stop3} {
@@ -29,8 +34,8 @@ set trip [expr {([lindex $rises 0] - $ramp) * [measure::value $values slope_a_pe
 # Any further stop1 in a slot is a ghost event of that pulse.
 set rows {}
 set ghosts 0
-for {set index 0} {$index < 13} {incr index} {
-    set amplitude [expr {1.8e-6 * 10 ** ($index / 4.0)}]
+for {set index 0} {$index < $pulses} {incr index} {
+    set amplitude [expr {1.8e-6 * 10 ** (3.0 * $index / ($pulses - 1))}]
     set start [expr {$first + $index * $spacing}]
     set end   [expr {$start + $spacing}]
     set all [measure::edge_times $edges(stop1) rise $start $end]
@@ -53,7 +58,7 @@ for {set index 0} {$index < 13} {incr index} {
 lassign [measure::walk_figures $rows] walk width_ok rise_ok
 
 # Least reverse bias on the junctions during the largest pulse
-set start [expr {$first + 12 * $spacing}]
+set start [expr {$first + ($pulses - 1) * $spacing}]
 set end   [expr {$start + $spacing}]
 set vssa  [measure::column $table v(xbench.vssa)]
 set vdda  [measure::column $table v(xbench.vdda)]
@@ -86,7 +91,8 @@ puts "ghost_stops = $ghosts"
 puts [format "stop1_delay_2x_ns = %.4f" [expr {[lindex $rows 0 1] * 1e9}]]
 
 # per pulse, for the datasheet's compensation tables
-foreach row $rows index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+set index 0
+foreach row $rows {
     lassign $row amplitude stop1 stop2 stop3
     puts [format "stop1_p%02d_ns = %.4f" $index [expr {$stop1 * 1e9}]]
     if {$stop2 ne {}} {
@@ -95,5 +101,6 @@ foreach row $rows index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
     if {$stop3 ne {}} {
         puts [format "rise_p%02d_ns = %.4f" $index [expr {($stop3 - $stop1) * 1e9}]]
     }
+    incr index
 }
 puts [format "stop1_delay_2000x_ns = %.4f" [expr {[lindex $rows end 1] * 1e9}]]
