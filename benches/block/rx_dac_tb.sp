@@ -135,9 +135,11 @@ let lsb_error_pct    = 100 * (lsb_mv / 3.016 - 1)
 let span_mv          = 1000 * difference[63]
 let offset_mv        = 1000 * difference[0]
 let code9_mv         = 1000 * difference[9]
+let code30_mv        = 1000 * difference[30]
 let centre_v         = mean(centre)
 let centre_error_mv  = 1000 * (centre_v - (supply - 0.30))
 let centre_spread_mv = 1000 * (vecmax(centre) - vecmin(centre))
+let centre9_error_mv = 1000 * (centre[9] - (supply - 0.30))
 
 let ideal     = vector(64) * lsb_mv / 1000 + difference[0]
 let inl       = (difference - ideal) / (lsb_mv / 1000)
@@ -176,9 +178,9 @@ let failures = failures + 1 - solved
 let powerdown_code0_na = -1e9 * {$point}.vvdda#branch
 
 print failures
-print lsb_mv lsb_error_pct span_mv offset_mv code9_mv
+print lsb_mv lsb_error_pct span_mv offset_mv code9_mv code30_mv
 print inl_lsb dnl_lsb monotonic
-print centre_v centre_error_mv centre_spread_mv
+print centre_v centre_error_mv centre_spread_mv centre9_error_mv
 print powerdown_code0_na powerdown_code63_na
 
 * ----------------------------------------------------------------------------
