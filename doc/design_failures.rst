@@ -1098,3 +1098,95 @@ with RD.
 This change and that of entry 26 are not yet adopted. The wake-up
 settling has run with it at tt and ss_cold only, and the other benches,
 the model bench and the faults have not run with the changed rx_core.
+
+29. Threshold DAC with fewer devices, not yet adopted
+-----------------------------------------------------
+
+The two string DACs held 504 of the macro's 734 analog MOS devices and 524
+of its 554 rppd resistors. They are static in every transient, yet each of
+their devices is evaluated at every time point. In the function bench the
+circuit had 6431 equations, of which the new DACs leave 2091, and the
+matrix load took 135 s of the 186 s of analysis (function, tt, run alone
+with statistics).
+
+Each DAC now passes idac through RTOP, seven coarse units of 8 LSB above
+a junction jn and seven fine units of 1 LSB below it. thp is taken from
+the coarse tap of code[5:3] and thn from the fine tap of code[2:0], each
+through a binary tree of three PMOS levels driven by the code bits and
+their inverses, so every tree node is driven through one closed switch at
+every code. An instance holds 40 MOS devices and 15 rppd, against 252 and
+262 before.
+
+A coarse unit has the length of a fine unit and one eighth of its width,
+less the 12 nm by which the model widens every rppd. The body and the
+contact heads of rppd both scale with the inverse of the width, so the
+ratio stays at 8.00 at every corner. A coarse unit eight times as long
+as a fine one was also simulated. Its heads do not scale with it, and the
+ratio then moved from 7.90 (ff_cold) to 8.06 (ss_hot). The 2 um width of
+a coarse unit gives it about 0.6 % sigma from the width spread of the
+kit, which is 0.15 mV at code 9.
+
+The output common mode now moves with the code, from 10.6 mV below jn
+(code 7) to 84.4 mV above it (code 56). RTOP places the common mode of
+code 9 where tap 63 of the old string was, 0.913 V at tt with the bias
+cell, within 0.2 mV of before at tt and ss_hot. idac sits 63 mV higher
+than before, 0.78 V at ss_cold and 0.77 V at ss_hot with 20 uA, which
+gives the bias cell's cascode sink more headroom. The switches are 5 um
+wide, and the differential output resistance is lower than before at
+every code (5.6 kOhm against 6.6 kOhm at code 9, tt, and 8.9 kOhm against
+10.7 kOhm at ss_cold).
+
+The block testbench gave the figures below. Corners other than tt were
+run on copies of the deck with the corner's libraries, supply and
+temperature, and the kick is the move of the code 9 output after the
+0.5 V step at the comparator inputs.
+
+=========  ========  ==========  ============  ============  ===========
+Corner     LSB (mV)  INL (LSB)   Settling      Kick peak     Power-down
+                                 (ns)          (mV)          (nA)
+=========  ========  ==========  ============  ============  ===========
+tt         3.017     0.0006      95.9          0.22          1.25
+ss_cold    3.284     0.0006      108.4         0.37          0.21
+ff_hot     2.769     0.0031      89.4          1.47          38.4
+=========  ========  ==========  ============  ============  ===========
+
+Before the change the same deck gave 106.2 ns of settling and 0.26 mV of
+kick at tt, and 99.5 ns and 1.63 mV at ff_hot. The code 9 output now
+follows the bias cell current more closely in the first 40 ns after
+bias_en, so it lies 1.55 mV from settled at that instant at tt, against
+0.20 mV before, and then reaches 0.3 mV sooner.
+
+The trip points at codes 0, 9, 30 and 63 rise in order at every corner
+(threshold_codes), as the table shows.
+
+=========  ========  ========  =========  =========
+Corner     Code 0    Code 9    Code 30    Code 63
+           (mV)      (mV)      (mV)       (mV)
+=========  ========  ========  =========  =========
+tt         0.25      26.10     86.92      182.75
+ss_cold    0.00      27.73     92.25      195.43
+ss_hot     0.75      28.98     95.51      200.93
+ff_cold    0.25      23.58     78.42      165.33
+ff_hot     0.25      24.18     79.92      164.33
+=========  ========  ========  =========  =========
+
+At ss_hot the old string, simulated in the same deck, gave 28.58, 94.01
+and 196.68 mV at codes 9, 30 and 63. The difference is in the DAC output
+itself, which with an ideal 20 uA is 1.5 % larger than before at ss_hot
+and equal within 0.1 % at ss_cold and ff_hot. The kit's rppd corners
+depend on the geometry, and the 16 um by 9 um fine unit at ff_cold is
+also 1.9 % below two units of the old string.
+
+Five mismatch samples of the threshold bench gave a sigma of 2.45 mV at
+tt and 2.01 mV at ss_cold. The old DACs gave 2.52 mV at tt with five
+samples, but the draws fall on other devices once the DAC has fewer, so
+the samples are not paired. chain_ac converged at ss_cold through dynamic
+gmin stepping and gives 94.66 dBOhm and 380 MHz as before. function gives
+its three stops in order at tt and ss_cold, bounce at tt has no false
+stop, and wakeup at tt leaves the same 4.46 mV after the late echo as
+entry 23.
+
+The function bench at tt took 64 s of CPU, against 119 s before, each run
+beside one other simulation. The other benches, the faults and the model
+bench have not run with the new DAC, and threshold has not run with 30
+samples.
