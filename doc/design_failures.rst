@@ -1106,8 +1106,8 @@ The two string DACs held 504 of the macro's 734 analog MOS devices and 524
 of its 554 rppd resistors. They are static in every transient, yet each of
 their devices is evaluated at every time point. In the function bench the
 circuit had 6431 equations, of which the new DACs leave 2091, and the
-matrix load took 135 s of the 186 s of analysis (function, tt, run alone
-with statistics).
+matrix load took 135 s of the 186 s of analysis (function at tt, a copy
+of the deck run with statistics).
 
 Each DAC now passes idac through RTOP, seven coarse units of 8 LSB above
 a junction jn and seven fine units of 1 LSB below it. thp is taken from
@@ -1120,18 +1120,19 @@ every code. An instance holds 40 MOS devices and 15 rppd, against 252 and
 A coarse unit has the length of a fine unit and one eighth of its width,
 less the 12 nm by which the model widens every rppd. The body and the
 contact heads of rppd both scale with the inverse of the width, so the
-ratio stays at 8.00 at every corner. A coarse unit eight times as long
+ratio stays at 8.00 at every corner (7.999 in the model). A coarse unit eight times as long
 as a fine one was also simulated. Its heads do not scale with it, and the
 ratio then moved from 7.90 (ff_cold) to 8.06 (ss_hot). The 2 um width of
-a coarse unit gives it about 0.6 % sigma from the width spread of the
-kit, which is 0.15 mV at code 9.
+a coarse unit gives it an estimated 0.6 % sigma from the 10 nm width
+spread of the kit, about 0.15 mV at code 9.
 
 The output common mode now moves with the code, from 10.6 mV below jn
 (code 7) to 84.4 mV above it (code 56). RTOP places the common mode of
 code 9 where tap 63 of the old string was, 0.913 V at tt with the bias
-cell, within 0.2 mV of before at tt and ss_hot. idac sits 63 mV higher
-than before, 0.78 V at ss_cold and 0.77 V at ss_hot with 20 uA, which
-gives the bias cell's cascode sink more headroom. The switches are 5 um
+cell. With an ideal 20 uA it lies within 0.2 mV of before at tt, 0.8 mV
+at ss_cold and 6.5 mV lower at ss_hot. idac sits 62 to 68 mV higher than
+before, 0.78 V at ss_cold and 0.77 V at ss_hot, which gives the bias
+cell's cascode sink more headroom. The switches are 5 um
 wide, and the differential output resistance is lower than before at
 every code (5.6 kOhm against 6.6 kOhm at code 9, tt, and 8.9 kOhm against
 10.7 kOhm at ss_cold).
