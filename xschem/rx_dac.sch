@@ -38,9 +38,10 @@ T {7.12 kOhm, sets the common mode only} -480 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -500 -100 0 0 {name=RC[6:0] w=1.99u l=9.02u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -130 0 0 {name=l3 lab=ct[7:1]}
 C {lab_pin.sym} -500 -70 0 0 {name=l4 lab=ct[6:1],jn}
-T {8 LSB, 1.21 kOhm. RF's length at one eighth of its width} -480 -150 0 0 0.2 0.2 {}
-T {less the 12 nm width bias, so that body and contact heads} -480 -140 0 0 0.2 0.2 {}
-T {both scale by eight and the ratio holds over corners} -480 -130 0 0 0.2 0.2 {}
+T {8 LSB, 1.21 kOhm. RF's length and one eighth of its width,} -480 -170 0 0 0.2 0.2 {}
+T {less the 12 nm width bias of the model. Body and contact} -480 -160 0 0 0.2 0.2 {}
+T {heads then both scale by eight, so the ratio holds at every} -480 -150 0 0 0.2 0.2 {}
+T {corner. Eight times RF's length drifts by 1 % with the heads.} -480 -140 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} -500 50 0 0 {name=RF[6:0] w=16u l=9.02u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 20 0 0 {name=l7 lab=ft[6:1],jn}
