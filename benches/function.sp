@@ -13,11 +13,6 @@ vpd    pd_src 0 pwl(0 {vddd} 50n {vddd} 50.1n 0)
 iapd   0 apd pulse(0 9u 400n 1.5n 1.5n 1.5n 1)
 
 .control
-* With slow MOS and fast passives at -40 C (ss_cold_bcs) gmin and source
-* stepping stall on the DAC string in power-down and leave a state from
-* which the transient operating point fails too. The operating point is
-* taken by the transient alone, from zero, in 1 ns steps over 2 us.
-optran 0 0 0 1n 2u 0
 set wr_singlescale
 set wr_vecnames
 save v(stop1) v(stop2) v(stop3) v(ready)
