@@ -126,6 +126,14 @@ iref times rppd and the chain gain is Rf times resistor ratios, so the
 threshold referred to the input follows iref. Code 14 lies nearest 0.9 uA at
 tt (walk bench).
 
+Each DAC passes its current from rx_bias through a coarse section of seven
+units of eight steps and a fine section of seven single steps. thp is taken
+from the coarse tap that code[5:3] selects and thn from the fine tap of
+code[2:0], each through a binary tree of PMOS switches. The threshold's
+common mode therefore moves with the code, from 10.6 mV below the junction
+of the two sections at code 7 to 84.4 mV above it at code 56, and code 9
+sits at 0.913 V at tt (rx_dac_tb, schematic).
+
 4. Characteristics
 ------------------
 
