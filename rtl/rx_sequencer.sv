@@ -30,6 +30,7 @@ module rx_sequencer (
     logic [4:0] count;
     logic [5:0] count_next;
     logic       armed;
+    logic       frozen;
     logic       late;
     logic       quiet_clear;
 
@@ -56,8 +57,9 @@ module rx_sequencer (
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             state <= OFF;
-            count <= '0;
-            armed <= 1'b0;
+            count  <= '0;
+            armed  <= 1'b0;
+            frozen <= 1'b0;
         end else begin
             case (state)
                 OFF: begin
@@ -79,8 +81,13 @@ module rx_sequencer (
                 // The second half only counts once comp_l has been seen
                 // low in it, so an offset that holds comp_l high keeps
                 // the loop acquiring instead of freezing it.
+                // An echo after arming keeps the loop held to the hold
+                // edge. The echo drives the sense amplifier towards its
+                // rail, and reconnecting the hold capacitor to it would
+                // step the correction.
                 ACQ: begin
                     if (late && quiet[1]) armed <= 1'b1;
+                    if (armed && !quiet[1]) frozen <= 1'b1;
                     if (!late || armed) begin
                         if (count_next >= {1'b0, amp_cycles}) begin
                             state <= HOLD;
@@ -101,7 +108,7 @@ module rx_sequencer (
     // outputs
     assign bias_req   = (state != OFF);
     assign amp_req    = (state == ACQ) || (state == HOLD) || (state == READY);
-    assign acquire    = (state == ACQ) && !(armed && !quiet[1]);
+    assign acquire    = (state == ACQ) && !frozen && !(armed && !quiet[1]);
     assign unmask_req = (state == READY);
 
 endmodule

@@ -461,8 +461,8 @@ module rx_sequencer_tb;
         inp = 0.0;
         #(12 * PERIOD);
 
-        // once armed, an echo freezes the loop while comp L is high and for
-        // two clock edges after it falls, and the count runs on
+        // once armed, an echo freezes the loop to the end of acquisition,
+        // and the count runs on
         release_pd();
         wait_edge(3 + 4 + 12);
         #1.0;
@@ -478,15 +478,17 @@ module rx_sequencer_tb;
                 wait (dut.compl === 1'b0);
             end
         join
-        @(posedge clk);
+        fork
+            begin
+                @(posedge dut.acquire);
+                check(dut.sequencer.state != 3'd2, "freeze released before the hold");
+            end
+            wait (dut.sequencer.state == 3'd3);
+        join_any
+        disable fork;
         #0.1;
-        check(dut.acquire === 1'b0, "freeze released one edge after comp L fell");
+        check(dut.acquire === 1'b0, "loop not held at the hold edge");
         check(dut.correction == held, "correction moved during the freeze");
-        @(posedge clk);
-        #0.1;
-        check(dut.acquire === 1'b1, "freeze not released two edges after comp L fell");
-        wait (dut.sequencer.state == 3'd3);
-        #0.1;
         check(edges == 4 + 4 + 18, "freeze moved the hold edge");
 
         // an echo early in acquisition, before arming, does not freeze
