@@ -38,6 +38,7 @@ array set mos {
     off_gmsw   {4     0.13  1}
     off_mir    {4     1     1}
     off_tg     {0.5   0.13  1}
+    off_acq    {2     0.13  1}
 }
 
 # rppd: width, length of one segment (Rf is drawn as two series halves)
@@ -45,6 +46,7 @@ array set res {
     tia_rf     {2     17.2}
     tia_rcas   {1     13}
     pa_load    {4     6}
+    off_rd     {1     19.2}
 }
 
 # cap_cmim: side
@@ -123,7 +125,6 @@ set bottom_row [list \
         [list m off_m2 off_in n off_ota senn off_st] \
         [list m off_m5 off_tail n off_st ib_off off_sw1] \
         [list m off_m6 off_sw n off_sw1 amp_en vssa] \
-        [list m off_m7 off_tg n off_ota acquire off_vc] \
         [list m off_m9 off_gm n o1p off_vc off_sc] \
         [list m off_m10 off_gm n o1n off_vr off_sc] \
         [list m off_m11 off_gmtail n off_sc ib_off off_sw2] \
@@ -132,12 +133,21 @@ set bottom_row [list \
         [list m off_m15 off_sw n off_swd amp_en vssa] \
         [list m off_m16 off_sw n ib_off off_en_n vssa] \
         [list m off_m18 inv_n n off_en_n amp_en vssa] \
-        [list m off_m20 inv_n n off_acq_n acquire vssa] \
-        [list m off_m21 off_tg n off_d1 acquire off_vr] \
-        [list m off_m23 off_tg n off_vc off_en_n off_vr]]] \
+        [list m off_m23 off_tg n off_vc off_en_n off_vr] \
+        [list r off_rd_1 off_rd off_d1 off_rd_a] \
+        [list r off_rd_2 off_rd off_rd_a off_rd_b] \
+        [list r off_rd_3 off_rd off_rd_b off_d1_filtered]]] \
     [list none [list \
         [list c off_ch off_hold off_vc vssa] \
-        [list c off_cr off_hold off_vr vssa]]]]
+        [list c off_cr off_hold off_vr vssa]]] \
+    [list p [list \
+        [list m off_m7 off_acq n off_vc acquire off_ota] \
+        [list m off_m21 off_acq n off_vr acquire off_d1_filtered] \
+        [list m off_m20 inv_n n off_acq_n acquire vssa]]] \
+    [list n [list \
+        [list m off_m8 off_acq p off_vc off_acq_n off_ota] \
+        [list m off_m22 off_acq p off_vr off_acq_n off_d1_filtered] \
+        [list m off_m19 inv_p p off_acq_n acquire vdda]]]]
 
 set top_row [list \
     [list n [list \
@@ -156,10 +166,7 @@ set top_row [list \
         [list m pa2_m8 inv_p p pa2_en_n amp_en vdda] \
         [list m off_m3 off_load p off_d1 off_d1 vdda] \
         [list m off_m4 off_load p off_ota off_d1 vdda] \
-        [list m off_m8 off_tg p off_vc off_acq_n off_ota] \
         [list m off_m17 inv_p p off_en_n amp_en vdda] \
-        [list m off_m19 inv_p p off_acq_n acquire vdda] \
-        [list m off_m22 off_tg p off_vr off_acq_n off_d1] \
         [list m off_m24 off_tg p off_vr amp_en off_vc]]]]
 
 set ports {inp inn fbp fbn vop von senp senn ib_tia ib_pa1 ib_pa2 ib_off
@@ -487,12 +494,19 @@ proc draw_ring {ring gx0 gx1 yc depth dir row} {
 # Channel: one Metal3 track a net, nets with disjoint spans share a track
 # ----------------------------------------------------------------------------
 
-# the TIA loop nets run with a free track on either side, against coupling
-# from the feedback node and the bias lines into the outputs
-set shielded {tp tn fbp fbn}
+# The TIA loop nets run with a free track on either side, against coupling
+# from the feedback node and the bias lines into the outputs. So do the hold
+# nets and both acquire lines, whose four couplings must stay balanced for
+# the hold step to cancel.
+set shielded {tp tn fbp fbn off_vc off_vr acquire off_acq_n}
+
+# The rails and then the acquire lines are planned before every other net,
+# so the acquire lines run low in the channel. Every hold drop then crosses
+# both of them, and their runs stay far from the hold tracks.
+set first {vdda vssa off_ota acquire off_acq_n}
 
 proc plan_tracks {} {
-    global pins shielded
+    global pins shielded first
     foreach p $pins {
         lassign $p net x
         if {![info exists lo($net)] || $x < $lo($net)} {set lo($net) $x}
@@ -502,25 +516,32 @@ proc plan_tracks {} {
     foreach net [array names lo] {
         lappend spans [list $net $lo($net) $hi($net)]
     }
-    set ends {}
+    set spans [lsort -real -index 1 $spans]
+    set early [lmap net $first {lsearch -inline -index 0 $spans $net}]
+    set late [lmap span $spans {expr {[lindex $span 0] in $first ? [continue] : $span}}]
+
+    # spans taken on each track, with 1 um kept between neighbours
+    set used {}
     set plan {}
-    foreach span [lsort -real -index 1 $spans] {
+    foreach span [concat $early $late] {
         lassign $span net a b
         set side [expr {$net in $shielded}]
         for {set t $side} {1} {incr t} {
             set free 1
             for {set k [expr {$t - $side}]} {$k <= $t + $side} {incr k} {
-                if {$k < [llength $ends] && [lindex $ends $k] > $a - 1.0} {set free 0}
+                foreach {u v} [lindex $used $k] {
+                    if {$u < $b + 1.0 && $v > $a - 1.0} {set free 0}
+                }
             }
             if {$free} break
         }
         for {set k [expr {$t - $side}]} {$k <= $t + $side} {incr k} {
-            while {[llength $ends] <= $k} {lappend ends -1e9}
-            lset ends $k $b
+            while {[llength $used] <= $k} {lappend used {}}
+            lset used $k [concat [lindex $used $k] $a $b]
         }
         lappend plan $net [list $t $a $b]
     }
-    return [list [llength $ends] $plan]
+    return [list [llength $used] $plan]
 }
 
 proc draw_tracks {plan y0} {

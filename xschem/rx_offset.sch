@@ -51,14 +51,15 @@ C {lab_pin.sym} 1520 0 2 0 {name=l24 lab=vssa}
 T {power-down switch} 1440 50 0 0 0.2 0.2 {}
 
 T {Acquire switch and hold capacitor} -200 180 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 2 0 {name=l25 lab=ota}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=acq}
 C {lab_pin.sym} 20 430 2 0 {name=l27 lab=vc}
 C {lab_pin.sym} 20 400 2 0 {name=l28 lab=vssa}
-T {minimum size for a small
-hold step} -60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 um, so the hold capacitor
+follows at ss_cold, where
+neither half is well on} -60 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 2 0 {name=l29 lab=ota}
 C {lab_pin.sym} 280 400 0 0 {name=l30 lab=acq_n}
 C {lab_pin.sym} 320 430 2 0 {name=l31 lab=vc}
@@ -146,15 +147,15 @@ C {lab_pin.sym} 1520 1030 2 0 {name=l81 lab=vssa}
 C {lab_pin.sym} 1520 1000 2 0 {name=l82 lab=vssa}
 T {acquire inverter} 1440 1050 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 2 0 {name=l83 lab=d1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 2 0 {name=l83 lab=d1_filtered}
 C {lab_pin.sym} -20 1200 0 0 {name=l84 lab=acq}
 C {lab_pin.sym} 20 1230 2 0 {name=l85 lab=vr}
 C {lab_pin.sym} 20 1200 2 0 {name=l86 lab=vssa}
 T {matches M7 so the
 hold steps cancel} -60 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1170 2 0 {name=l87 lab=d1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1170 2 0 {name=l87 lab=d1_filtered}
 C {lab_pin.sym} 280 1200 0 0 {name=l88 lab=acq_n}
 C {lab_pin.sym} 320 1230 2 0 {name=l89 lab=vr}
 C {lab_pin.sym} 320 1200 2 0 {name=l90 lab=vdda}
@@ -163,6 +164,12 @@ C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CR model=cap_cmim w=22.4u l=22.4u 
 C {lab_pin.sym} 600 1170 0 0 {name=l91 lab=vr}
 C {lab_pin.sym} 600 1230 0 0 {name=l92 lab=vssa}
 T {matches CH} 540 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 1200 0 0 {name=RD w=1e-6 l=57.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 1170 0 0 {name=l101 lab=d1}
+C {lab_pin.sym} -300 1230 0 0 {name=l102 lab=d1_filtered}
+T {15 kOhm, with CR it keeps
+the supply bounce on d1 off
+the reference; no DC current} -360 1250 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 2 0 {name=l93 lab=vc}
