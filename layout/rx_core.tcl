@@ -101,6 +101,9 @@ proc postamp {k inp inn outp outn ib} {
             [list r ${p}_r2 pa_load vdda $outn]]]
 }
 
+# The acquire switches lie together at the end of the bottom row, with the
+# hold net beside the gate of each, so acquire and acq_n couple alike into
+# off_vc and off_vr and the charges of the hold edge cancel.
 set bottom_row [list \
     [list p [concat \
         [pair tia_ma1 tia_mb1 tia_in tia_xa inp vssa tia_xb inn vssa tia_dummy vssa n] \
@@ -500,9 +503,10 @@ proc draw_ring {ring gx0 gx1 yc depth dir row} {
 # the hold step to cancel.
 set shielded {tp tn fbp fbn off_vc off_vr acquire off_acq_n}
 
-# The rails and then the acquire lines are planned before every other net,
-# so the acquire lines run low in the channel. Every hold drop then crosses
-# both of them, and their runs stay far from the hold tracks.
+# The rails, the sense amplifier output and the acquire lines are planned
+# first, so they run low in the channel and far from the hold tracks. Every
+# hold drop then crosses all of them, which keeps the couplings of the two
+# hold nets alike.
 set first {vdda vssa off_ota acquire off_acq_n}
 
 proc plan_tracks {} {

@@ -64,12 +64,12 @@ xwire_n von vssa cparasitic C=50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vop) v(von) v(acquire) v(xcore.xoff_vc) v(xcore.xoff_vr) v(xcore.xoff_ota) v(xcore.xoff_d1)
+save v(vop) v(von) v(acquire) v(xcore.xoff_vc) v(xcore.xoff_vr) v(xcore.xoff_ota) v(xcore.xoff_d1) v(xcore.xoff_d1_filtered)
 + v(xcore.o1p) v(xcore.o1n) v(xcore.xoff_sc) v(xcore.xoff_st) v(compl)
 
 * hold at the default count
 tran 0.2n 300n
-wrdata offset_main.txt v(vop) v(von) v(acquire) v(xcore.xoff_vc) v(xcore.xoff_vr) v(xcore.xoff_ota) v(xcore.xoff_d1) v(xcore.o1p) v(xcore.o1n) v(xcore.xoff_sc) v(compl)
+wrdata offset_main.txt v(vop) v(von) v(acquire) v(xcore.xoff_vc) v(xcore.xoff_vr) v(xcore.xoff_ota) v(xcore.xoff_d1) v(xcore.xoff_d1_filtered) v(xcore.o1p) v(xcore.o1n) v(xcore.xoff_sc) v(compl)
 let out = (v(vop) - v(von))*1e3
 let hold = (v(xcore.xoff_vc) - v(xcore.xoff_vr))*1e3
 meas tran before_mv find out at=261n
@@ -85,7 +85,7 @@ print step_mv hold_step_mv
 alterparam thold=392.05n
 reset
 tran 0.2n 400n
-wrdata offset_ref.txt v(vop) v(von) v(acquire) v(xcore.xoff_vc) v(xcore.xoff_vr) v(xcore.xoff_ota) v(xcore.xoff_d1) v(xcore.o1p) v(xcore.o1n) v(xcore.xoff_sc) v(compl)
+wrdata offset_ref.txt v(vop) v(von) v(acquire) v(xcore.xoff_vc) v(xcore.xoff_vr) v(xcore.xoff_ota) v(xcore.xoff_d1) v(xcore.xoff_d1_filtered) v(xcore.o1p) v(xcore.o1n) v(xcore.xoff_sc) v(compl)
 let out = (v(vop) - v(von))*1e3
 meas tran early_mv   find out at=261n
 meas tran settled_mv find out at=387n
