@@ -7,8 +7,9 @@
 .include $ROOT/build/netlist/bomlix_rx.spice
 .include $ROOT/spice/rx_sequencer.spice
 
-* pd released at 50 ns, pulse at 400 ns; the clock stops after ready
-xbench apd pd_src stop1 stop2 stop3 ready board_macro clk_cycles=32
+* pd released at 50 ns, pulse at 400 ns. The clock stops after 38 cycles,
+* about 45 ns after the latest ready (333 ns at ss_hot).
+xbench apd pd_src stop1 stop2 stop3 ready board_macro clk_cycles=38
 vpd    pd_src 0 pwl(0 {vddd} 50n {vddd} 50.1n 0)
 iapd   0 apd pulse(0 9u 400n 1.5n 1.5n 1.5n 1)
 
