@@ -58,7 +58,7 @@ cwire out 0 20f
 * the transient operating point then finds it, in steps of 1 ns over 2 us
 * (the default 100 ns step gave "timestep too small" at the package node of
 * vdda: threshold, ss_cold, mismatch sample 20).
-optran 1 1 1 1n 2u 0
+optran 0 1 1 1n 2u 0
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vd)

@@ -56,7 +56,7 @@ cwire out 0 20f
 * A point of the sweep near the trip can defeat gmin and source stepping;
 * the transient operating point then finds it, in steps of 1 ns over 2 us,
 * as in the threshold bench.
-optran 1 1 1 1n 2u 0
+optran 0 1 1 1n 2u 0
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vd)

@@ -64,43 +64,30 @@ T {0.34 pF, holds ib when the tails switch} 1290 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M1A l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l21 lab=xn}
 C {lab_pin.sym} 80 500 0 0 {name=l22 lab=vip}
-C {lab_pin.sym} 120 530 0 1 {name=l23 lab=s1a}
+C {lab_pin.sym} 120 530 0 1 {name=l23 lab=t1}
 C {lab_pin.sym} 120 500 0 1 {name=l24 lab=vssa}
 T {24 um2, 0.8 mV sigma Vt} 40 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 500 0 0 {name=M1B l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 470 0 1 {name=l25 lab=xp}
 C {lab_pin.sym} 330 500 0 0 {name=l26 lab=vin}
-C {lab_pin.sym} 370 530 0 1 {name=l27 lab=s1b}
+C {lab_pin.sym} 370 530 0 1 {name=l27 lab=t1}
 C {lab_pin.sym} 370 500 0 1 {name=l28 lab=vssa}
 T {24 um2, 0.8 mV sigma Vt} 290 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M2A l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l29 lab=xp}
 C {lab_pin.sym} 580 500 0 0 {name=l30 lab=thp}
-C {lab_pin.sym} 620 530 0 1 {name=l31 lab=s2a}
+C {lab_pin.sym} 620 530 0 1 {name=l31 lab=t2}
 C {lab_pin.sym} 620 500 0 1 {name=l32 lab=vssa}
 T {copy of M1A, so trip is at vt} 540 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 500 0 0 {name=M2B l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 470 0 1 {name=l33 lab=xn}
 C {lab_pin.sym} 830 500 0 0 {name=l34 lab=thn}
-C {lab_pin.sym} 870 530 0 1 {name=l35 lab=s2b}
+C {lab_pin.sym} 870 530 0 1 {name=l35 lab=t2}
 C {lab_pin.sym} 870 500 0 1 {name=l36 lab=vssa}
 T {copy of M1A, so trip is at vt} 790 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 120 750 0 0 {name=RD1A w=4e-6 l=2.8e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 720 0 1 {name=l37 lab=s1a}
-C {lab_pin.sym} 120 780 0 1 {name=l38 lab=t1}
-T {200 Ohm, Gm half at 0.3 V} 40 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 370 750 0 0 {name=RD1B w=4e-6 l=2.8e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 370 720 0 1 {name=l39 lab=s1b}
-C {lab_pin.sym} 370 780 0 1 {name=l40 lab=t1}
-T {200 Ohm, Gm half at 0.3 V} 290 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 750 0 0 {name=RD2A w=4e-6 l=2.8e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 720 0 1 {name=l41 lab=s2a}
-C {lab_pin.sym} 620 780 0 1 {name=l42 lab=t2}
-T {200 Ohm, Gm half at 0.3 V} 540 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 870 750 0 0 {name=RD2B w=4e-6 l=2.8e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 870 720 0 1 {name=l43 lab=s2b}
-C {lab_pin.sym} 870 780 0 1 {name=l44 lab=t2}
-T {200 Ohm, Gm half at 0.3 V} 790 800 0 0 0.2 0.2 {}
+T {The pair sources go straight to the tails. Without degeneration the
+first-stage gain is 1.4 to 2.3 over the corners, so the later stages add
+less offset. Larger loads take the pairs out of saturation at ss_hot.} 40 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1000 0 0 {name=MT1 l=0.5u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 970 0 1 {name=l45 lab=t1}
 C {lab_pin.sym} 80 1000 0 0 {name=l46 lab=ib}
@@ -125,14 +112,14 @@ C {lab_pin.sym} 830 1000 0 0 {name=l58 lab=en}
 C {lab_pin.sym} 870 1030 0 1 {name=l59 lab=vssa}
 C {lab_pin.sym} 870 1000 0 1 {name=l60 lab=vssa}
 T {10 mV drop at 0.6 mA} 790 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1120 500 0 0 {name=RLN w=4e-6 l=9.7e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1120 500 0 0 {name=RLN w=10e-6 l=24.63e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 470 0 1 {name=l61 lab=vdda}
 C {lab_pin.sym} 1120 530 0 1 {name=l62 lab=xn}
-T {650 Ohm, keeps M2A saturated} 1040 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1370 500 0 0 {name=RLP w=4e-6 l=9.7e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {650 Ohm, 10 um wide, carries both pairs' mismatch} 1040 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1370 500 0 0 {name=RLP w=10e-6 l=24.63e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1370 470 0 1 {name=l63 lab=vdda}
 C {lab_pin.sym} 1370 530 0 1 {name=l64 lab=xp}
-T {650 Ohm, keeps M2A saturated} 1290 550 0 0 0.2 0.2 {}
+T {650 Ohm, 10 um wide, carries both pairs' mismatch} 1290 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 750 0 0 {name=CNP model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 720 0 1 {name=l65 lab=xn}
 C {lab_pin.sym} 1120 780 0 1 {name=l66 lab=thp}
@@ -156,18 +143,18 @@ C {lab_pin.sym} 1830 500 0 0 {name=l74 lab=s5}
 C {lab_pin.sym} 1870 530 0 1 {name=l75 lab=hs}
 C {lab_pin.sym} 1870 500 0 1 {name=l76 lab=vssa}
 T {switch, small Cgd} 1790 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=MHT l=1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=MHT l=1u w=2.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 720 0 1 {name=l77 lab=hs}
 C {lab_pin.sym} 1580 750 0 0 {name=l78 lab=ib}
 C {lab_pin.sym} 1620 780 0 1 {name=l79 lab=hts}
 C {lab_pin.sym} 1620 750 0 1 {name=l80 lab=vssa}
-T {about 3 uA, 3 mV hysteresis} 1540 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 750 0 0 {name=MHS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 20 uA, hysteresis 10 mV or more} 1540 795 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 750 0 0 {name=MHS l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1870 720 0 1 {name=l81 lab=hts}
 C {lab_pin.sym} 1830 750 0 0 {name=l82 lab=en}
 C {lab_pin.sym} 1870 780 0 1 {name=l83 lab=vssa}
 C {lab_pin.sym} 1870 750 0 1 {name=l84 lab=vssa}
-T {minimum, 3 uA} 1790 795 0 0 0.2 0.2 {}
+T {same density as MS1, keeps MHT at 20 uA} 1790 795 0 0 0.2 0.2 {}
 T {The output steers Ih into the load node of the side it
 reports, so the hysteresis is Ih over the pair Gm and
 does not depend on the later gain.} 1540 860 0 0 0.2 0.2 {}
@@ -176,21 +163,21 @@ C {lab_pin.sym} 120 1270 0 1 {name=l85 lab=ya}
 C {lab_pin.sym} 80 1300 0 0 {name=l86 lab=xn}
 C {lab_pin.sym} 120 1330 0 1 {name=l87 lab=t3}
 C {lab_pin.sym} 120 1300 0 1 {name=l88 lab=vssa}
-T {16 um2, input stage gain is 1.1} 40 1345 0 0 0.2 0.2 {}
+T {16 um2, input stage gain 1.4 to 2.3} 40 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 1300 0 0 {name=M3B l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 1270 0 1 {name=l89 lab=yb}
 C {lab_pin.sym} 330 1300 0 0 {name=l90 lab=xp}
 C {lab_pin.sym} 370 1330 0 1 {name=l91 lab=t3}
 C {lab_pin.sym} 370 1300 0 1 {name=l92 lab=vssa}
-T {16 um2, input stage gain is 1.1} 290 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 1300 0 0 {name=RL2A w=1e-6 l=15e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {16 um2, input stage gain 1.4 to 2.3} 290 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 1300 0 0 {name=RL2A w=2e-6 l=30.18e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 1270 0 1 {name=l93 lab=vdda}
 C {lab_pin.sym} 620 1330 0 1 {name=l94 lab=ya}
-T {4 kOhm, 0.4 V drop} 540 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 870 1300 0 0 {name=RL2B w=1e-6 l=15e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {4 kOhm, 2 um wide for matching} 540 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 870 1300 0 0 {name=RL2B w=2e-6 l=30.18e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 870 1270 0 1 {name=l95 lab=vdda}
 C {lab_pin.sym} 870 1330 0 1 {name=l96 lab=yb}
-T {4 kOhm, 0.4 V drop} 790 1350 0 0 0.2 0.2 {}
+T {4 kOhm, 2 um wide for matching} 790 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1550 0 0 {name=MT3 l=0.5u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1520 0 1 {name=l97 lab=t3}
 C {lab_pin.sym} 80 1550 0 0 {name=l98 lab=ib}
