@@ -54,10 +54,12 @@ xload2 ld2 out 0 0 0 vddd vssd sg13g2_nor4_1
 cwire out 0 20f
 
 .control
-* A point of the sweep near the trip can defeat gmin and source stepping;
-* the transient operating point then finds it, in steps of 1 ns over 2 us
-* (the default 100 ns step gave "timestep too small" at the package node of
-* vdda: threshold, ss_cold, mismatch sample 20).
+* The direct Newton solve of the operating point diverges from its zero
+* start, so it is skipped and gmin stepping runs first, at the first point
+* and at each trip that Newton alone cannot follow. Where gmin and
+* source stepping both fail at a trip, the transient operating point finds
+* the point in 1 ns steps over 2 us (the default 100 ns step gave "timestep
+* too small" at the package node of vdda: threshold, ss_cold, sample 20).
 optran 0 1 1 1n 2u 0
 set wr_singlescale
 set wr_vecnames

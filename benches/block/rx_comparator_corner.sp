@@ -7,7 +7,10 @@ rx_comparator corner testbench
 .include corner.inc
 .include sg13g2_stdcell.spice
 
-.option sparse rshunt=1e12 method=gear reltol=1e-4
+* The iteration limits are those of the signoff header. At the defaults of
+* 100 and 50 a trip on the code 0 path defeated gmin and source stepping,
+* and only the transient operating point carried the sweep on (tt).
+.option sparse rshunt=1e12 method=gear reltol=1e-4 itl1=500 itl2=200
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and threshold
@@ -63,7 +66,9 @@ ex2    x2 0 xdut.ya xdut.yb 1
 
 .control
 set num_threads=1
-optran 1 1 1 1n 2u 0
+* the direct Newton solve diverges from its zero start, so gmin stepping
+* comes first
+optran 0 1 1 1n 2u 0
 
 * vectors belong to the plot of their analysis, so every block recomputes
 * what it needs from the supply source and the code
