@@ -56,10 +56,12 @@ cwire out 0 20f
 .control
 * The direct Newton solve of the operating point diverges from its zero
 * start, so it is skipped and gmin stepping runs first, at the first point
-* and at each trip that Newton alone cannot follow. Where gmin and
-* source stepping both fail at a trip, the transient operating point finds
-* the point in 1 ns steps over 2 us (the default 100 ns step gave "timestep
-* too small" at the package node of vdda: threshold, ss_cold, sample 20).
+* and at each trip that Newton alone cannot follow. Source stepping alone is
+* cheaper where it works, but at ss_cold it failed at a trip in 10 of 19
+* samples, which then fell back to the transient operating point. That
+* finds the point in 1 ns steps over 2 us (the default 100 ns step gave
+* "timestep too small" at the package node of vdda: threshold, ss_cold,
+* sample 20).
 optran 0 1 1 1n 2u 0
 set wr_singlescale
 set wr_vecnames
