@@ -54,11 +54,15 @@ xload2 ld2 out 0 0 0 vddd vssd sg13g2_nor4_1
 cwire out 0 20f
 
 .control
-* A point of the sweep near the trip can defeat gmin and source stepping;
-* the transient operating point then finds it, in steps of 1 ns over 2 us
-* (the default 100 ns step gave "timestep too small" at the package node of
-* vdda: threshold, ss_cold, mismatch sample 20).
-optran 1 1 1 1n 2u 0
+* The direct Newton solve of the operating point diverges from its zero
+* start, so it is skipped and gmin stepping runs first, at the first point
+* and at each trip that Newton alone cannot follow. Source stepping alone is
+* cheaper where it works, but at ss_cold it failed at a trip in 10 of 19
+* samples, which then fell back to the transient operating point. That
+* finds the point in 1 ns steps over 2 us (the default 100 ns step gave
+* "timestep too small" at the package node of vdda: threshold, ss_cold,
+* sample 20).
+optran 0 1 1 1n 2u 0
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vd)
