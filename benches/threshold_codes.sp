@@ -53,9 +53,10 @@ xload2 ld2 out 0 0 0 vddd vssd sg13g2_nor4_1
 cwire out 0 20f
 
 .control
-* The direct Newton solve is skipped and the transient operating point is
-* the last resort, as in the threshold bench.
-optran 0 1 1 1n 2u 0
+* A point of the sweep near the trip can defeat gmin and source stepping;
+* the transient operating point then finds it, in steps of 1 ns over 2 us,
+* as in the threshold bench.
+optran 1 1 1 1n 2u 0
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vd)
