@@ -20,6 +20,13 @@ lhold_n von senn 1g
 chold_n senn 0 1
 iapd 0 apd dc 0 ac 1
 
+* At tt gmin and source stepping failed from the configuration's 1 TOhm
+* shunt, and the transient fallback cannot close the loop through the 1 F
+* hold, so it left the sense inputs at 0 V. A 10 GOhm shunt lets dynamic
+* gmin stepping converge, and gives the figures of the 1 TOhm shunt to the
+* last digit at the four other corners (chain_ac).
+.option rshunt=1e10
+
 .control
 * At ss_cold gmin and source stepping fail on the DAC string taps, and the
 * transient operating point needs steps of 10 ns over 10 us (the default

@@ -65,8 +65,10 @@ save v(out) v(vd)
 * A trip outside the coarse path ends the run, so its tables are missing
 * and the post script fails. Each path starts below the falling trip, where
 * the state is unique. Codes 30 and 63 are swept around code 9's threshold
-* scaled by the code. Each window spans the widest hysteresis (about 35 mV
-* at ff_hot) with margin.
+* scaled by the code. Each window spans the widest hysteresis with margin.
+* At code 63 the threshold pair takes about 74 mV more common mode than the
+* signal pair, and at ss_cold the rising trip lies 61 mV above the DAC's
+* 207 mV (84 mV of hysteresis), so that window reaches 100 mV above.
 alterparam code=9
 reset
 alter vplow dc = -15m
@@ -117,12 +119,12 @@ wrdata threshold_30.txt v(out)
 alterparam code=63
 reset
 let low = 63*$step - 50e-3
-let high = 63*$step + 50e-3
+let high = 63*$step + 100e-3
 set low = "$&low"
 set high = "$&high"
 alter vplow dc = $low
 alter vphigh dc = $high
-dc vsweep 0 2 0.005
+dc vsweep 0 2 0.00333
 setscale vd
 wrdata threshold_63.txt v(out)
 .endc
