@@ -28,11 +28,9 @@ iapd 0 apd dc 0 ac 1
 .option rshunt=1e10
 
 .control
-* At ss_cold gmin and source stepping fail on the DAC string taps, and the
-* transient operating point needs steps of 10 ns over 10 us (the default
-* 100 ns gave "timestep too small"); it gives 94.66 dBOhm and 380 MHz there,
-* the figures of the revision before the DAC predecoder change (chain_ac,
-* ss_cold). Where the stepping succeeds this line changes nothing.
+* The transient fallback takes steps of 10 ns over 10 us where both kinds
+* of stepping fail. It cannot settle the loop through the hold, so a run
+* that needs it is flagged by signoff and its figures are not trusted.
 optran 1 1 1 10n 10u 0
 set wr_singlescale
 set wr_vecnames
