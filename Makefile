@@ -205,7 +205,7 @@ MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 .PHONY: model-corners model-sweep
 
 # The sign-off run needs the model bench at tt only, where its row is judged.
-# This target fits the parameters at all five corners (about 25 minutes a
+# This target fits the parameters at all five corners (about 3 minutes a
 # corner, most of it the transistor walk, one corner a core).
 model-corners: $(CORE_EXTRACTED) | netlists cosim
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 5 --out $(MODEL_OUT)

@@ -790,8 +790,8 @@ because it lengthens the walk. ghost_stops stays missed at ss_cold and
 ff_cold until the damping and a routing of the hold nodes apart from acquire
 go into the same layout of rx_core.
 
-26. Offset loop settling and hold step, not adopted
----------------------------------------------------
+26. Offset loop settling and hold step
+--------------------------------------
 
 The settling error at wake-up missed its 2 mV limit at every corner, with
 3.13 to 4.46 mV (wakeup, CI run, rx_core extracted). A block deck holds the
@@ -898,8 +898,8 @@ between d1 and its switch, or a reference sampled from a quieter node),
 those input switches with the hold couplings balanced again, and a faster
 loop at ss_hot.
 
-27. Comparator first-stage gain, not yet adopted
-------------------------------------------------
+27. Comparator first-stage gain
+-------------------------------
 
 Entry 24 left threshold_sigma at 2.83 mV at ss_hot and 3.08 mV at ff_hot.
 A mismatch bench of the comparator alone (ideal DAC lines at code 9, ib at
@@ -993,14 +993,33 @@ code 0 path, so the convergence of the other benches at the cold corners is
 still to be shown. Most of the walk now lies in the pulse and the chain
 (entry 14).
 
-The change is not adopted in this revision. Only threshold at every
-corner, threshold_codes at ss_cold and the walk at ss_hot were run with it.
-The other whole-macro benches, the walk at the other corners, single_stops,
-bounce_skew, the model bench and the faults were not, and the failed
-operating point of the corner bench at ff_cold has to be understood first.
+The change was at first not adopted, because only threshold at every
+corner, threshold_codes at ss_cold and the walk at ss_hot had run with it,
+and the corner deck had failed its operating point at ff_cold. That
+failure came from the deck, which ran at ngspice's default iteration
+limits instead of those of the sign-off header. With the header's limits,
+and the direct Newton solve skipped, every corner converges.
 
-28. Supply bounce on the reference hold capacitor, not yet adopted
-------------------------------------------------------------------
+The change was then rebuilt on the landed comparator. It keeps the wider
+loads of entry 24 (RLN and RLP 10 um, RL2A and RL2B 2 um) and also widens
+MHS, the switch under MHT, from 0.3 to 1.4 um. At 0.3 um MHS dropped
+40 mV, MHT carried only 15.8 uA and the hysteresis at code 9 was 8.5 mV;
+at 1.4 um MHT carries 21.3 uA (comparator corner deck, tt). With the
+threshold DAC of entry 29, threshold_sigma is 1.84 to 2.12 mV over the
+five corners, single_stops and both order rows are met, and the walk is
+1.82 ns at ss_hot (CI runs, schematic). threshold_sigma leaves the pending
+list.
+
+With the new DAC the threshold pair takes up to 74 mV more common mode
+than the signal pair at code 63, and the first stage compresses there. At
+ss_cold code 63 then trips at 267.6 mV rising and 183.6 mV falling, 84 mV
+of hysteresis about a mean of 225.8 mV, against 207 mV from the DAC
+(threshold_codes, ss_cold). The trips still rise in order with the code,
+and the sweep of code 63 now reaches 100 mV above its nominal trip. The
+upper comparator works at code 30, where the hysteresis is 13.5 mV.
+
+28. Supply bounce on the reference hold capacitor
+-------------------------------------------------
 
 With the 2 um acquire switches of entry 26 the bounce bench failed at two
 corners. At ff_cold ready never rose. During acquisition the chain output
@@ -1095,12 +1114,27 @@ Wake-up settling was rerun at tt and ss_cold only, and the other corners,
 the block deck's hold step and the remaining benches have not been rerun
 with RD.
 
-This change and that of entry 26 are not yet adopted. The wake-up
-settling has run with it at tt and ss_cold only, and the other benches,
-the model bench and the faults have not run with the changed rx_core.
+The change and that of entry 26 were at first left on a branch, because
+only wake-up settling at tt and ss_cold had run with them. They were then
+redrawn on the landed core and adopted together. The redrawn layout puts
+each hold net beside the gates of all four switches, so M22 has off_vr
+beside its gate rather than off_d1, and the acquire lines and the sense
+amplifier output take their tracks first, low in the channel. The four
+couplings of acquire and acq_n to off_vc and off_vr are 0.54, 0.60, 0.65
+and 0.85 fF, an imbalance of 0.14 fF (rx_core extracted). The sense
+amplifier output couples 1.87 fF to off_vc, mostly through M7 and M8
+themselves. The capacitor from d1_filtered to vssa was not added, because
+the hold step in the block deck is 0.05 mV (rx_offset_tb, ss_cold). The
+core grows from 33635 to 36379 um2. In the whole-macro runs, with the DAC
+of entry 29 and the comparator of entry 27, wake_settling is 0.70, 0.55,
+1.22, 1.12 and 0.20 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, the
+wake time is at most 282.8 ns, bounce gives no false stop, and the offset
+loop keeps at least 71.2 degrees of phase margin (wakeup, bounce and
+offset_loop at five corners, rx_core extracted). wake_settling leaves the
+pending list.
 
-29. Threshold DAC with fewer devices, not yet adopted
------------------------------------------------------
+29. Threshold DAC with fewer devices
+------------------------------------
 
 The two string DACs held 504 of the macro's 734 analog MOS devices and 524
 of its 554 rppd resistors. They are static in every transient, yet each of
@@ -1188,6 +1222,5 @@ stop, and wakeup at tt leaves the same 4.46 mV after the late echo as
 entry 23.
 
 The function bench at tt took 64 s of CPU, against 119 s before, each run
-beside one other simulation. The other benches, the faults and the model
-bench have not run with the new DAC, and threshold has not run with 30
-samples.
+beside one other simulation. The DAC was then adopted, and the whole
+sign-off ran with it (entry 30).
