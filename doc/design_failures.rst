@@ -1224,3 +1224,64 @@ entry 23.
 The function bench at tt took 64 s of CPU, against 119 s before, each run
 beside one other simulation. The DAC was then adopted, and the whole
 sign-off ran with it (entry 30).
+
+30. Sign-off time
+-----------------
+
+The CI run of commit 3538b46 took 109 minutes on 8 cores, 113 minutes in a
+second run on a clean clone, and about 11 CPU-hours. A 2-core machine would
+have needed about six hours, against its limit of two. Each whole-macro
+transient cost about 1,000 CPU-seconds a simulated microsecond in the walk
+bench, and one walk corner took 26 to 28 minutes with every core loaded.
+The cuts below keep every corner, mismatch sample, row and fault.
+
+- The two threshold DACs are rebuilt with 40 MOS and 15 rppd each (entry
+  29). The function circuit falls from 6431 to 2091 equations, and the
+  function bench at tt from 119 to 64 CPU-seconds.
+- The bench clock stops once ready has risen in walk, single_stops and
+  function, where neither wake-up nor supply noise is under test. The
+  sequencer holds its READY state without a clock. Alone this saved about
+  7 % of the function bench (121 to 113 s at tt, with the old DACs),
+  because its 0.1 ns step, not the clock edges, sets most time points.
+- The function bench takes the default operating point again. The 2 us
+  transient operating point had been needed only while the old DAC string
+  stalled gmin stepping at ss_cold_bcs, and it cost 29 of 113 s at tt.
+  With the new DAC the bench converges at ss_cold_bcs without it
+  (function, ss_cold_bcs, 45 CPU-seconds).
+- Each threshold sample skips the direct Newton solve, which diverged from
+  its zero start, and goes straight to gmin stepping. A sample at tt fell
+  from 25.5 to 14.8 CPU-seconds on average over three seeds, and the trips
+  are unchanged to the last printed digit. The transient fallback had run
+  in only 3 of 30 samples at ss_cold, so removing it would not have paid.
+- The model bench runs the walk bench's code search and one pulse a decade
+  (1.8 uA, 18 uA, 180 uA and 1.8 mA, pulses 0, 4, 8 and 12 of the full
+  sweep), so its transistor run simulates 1.0 us instead of 1.54 us. The
+  agreement row is the largest stop1 difference at those four amplitudes,
+  18.6 ps at tt, against 19.4 ps over all 13 before.
+
+The CI run of commit 72ff481 on a clean clone took 17.7 minutes on 8 cores
+and 94 CPU-minutes (user and sys of the whole .ci/run). The table gives the
+time of each bench in it, each run on one thread with every core loaded.
+The figures before are those of the CI run of 3538b46.
+
+==================  ======  =================  ====================
+Bench               Runs    Before (a run)     After (a run, s)
+==================  ======  =================  ====================
+walk                5       26 to 28 min       184 to 211
+wakeup              5       about 8 min        172 to 197
+bounce              5       8 to 13 min        72 to 94
+bounce_skew         10                         about 80
+single_stops        2                          161 to 171
+model (tt)          1       about 22 min       161
+function            5                          34 to 37
+jitter              5       3 to 8 min         11 to 27
+threshold           150     20 to 90 s         at most 26
+threshold_codes     5                          11 to 71
+==================  ======  =================  ====================
+
+The spec phase took 766 s, the planted faults 165 s and the drawn core's
+own run 77 s. The sum of the bench times above and of the small-signal
+benches is about 88 CPU-minutes. Most of what is left is the whole-macro
+transients of walk, wakeup and bounce_skew, in which the bias cell (87
+MOS), both comparators (82 MOS) and the stop logic now cost more than the
+DACs.

@@ -36,38 +36,38 @@ extracted. The first table is the receiver macro, the second the drawn core
 alone.
 
 <!-- results begin -->
-Figures from the full CI run (.ci/run on a clean clone of commit 92b6167, 21 December 2026, 105 minutes): signoff run of signoff/bomlix.toml (first table) and of signoff/rx_core.toml (second table), rx_core simulated as its extraction and the other blocks as schematics. signoff/pending gives why each missed row is open.
+Figures from the full CI run (.ci/run on a clean clone of commit 72ff481, 21 December 2026, 17.7 minutes on 8 cores and 94 CPU-minutes): signoff run of signoff/bomlix.toml (first table) and of signoff/rx_core.toml (second table), rx_core simulated as its extraction and the other blocks as schematics. signoff/pending gives why each missed row is open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential chain transimpedance at 10 MHz with the offset loop holding, extracted layout | at least 90 | 91.844 | dBohm | ff_hot | 91.844 | 94.815 | met on the schematic |
-| -3 dB bandwidth of the differential chain transimpedance, extracted layout | at least 200 | 302.67 | MHz | ss_hot | 302.67 | 470.59 | met on the schematic |
-| output noise from .noise integrated to 1 GHz over midband transimpedance, extracted layout | at most 150 | 124.95 | nA | ff_cold | 103.5 | 124.95 | met on the schematic |
-| latest minus earliest stop1 over 1.8 uA to 1.8 mA, lower threshold at the code nearest 0.9 uA at the input, transistors | at most 1.5 | 1.8102 | ns | ss_hot | 1.474 | 1.8102 | missed on the schematic |
-| stretch goal for stop1 walk | at most 1.2 | 1.8102 | ns | ss_hot | 1.474 | 1.8102 | missed on the schematic (stretch) |
+| differential chain transimpedance at 10 MHz with the offset loop holding, extracted layout | at least 90 | 91.843 | dBohm | ff_hot | 91.843 | 94.811 | met on the schematic |
+| -3 dB bandwidth of the differential chain transimpedance, extracted layout | at least 200 | 297.02 | MHz | ss_hot | 297.02 | 459.81 | met on the schematic |
+| output noise from .noise integrated to 1 GHz over midband transimpedance, extracted layout | at most 150 | 119.98 | nA | ff_cold | 99.13 | 119.98 | met on the schematic |
+| latest minus earliest stop1 over 1.8 uA to 1.8 mA, lower threshold at the code nearest 0.9 uA at the input, transistors | at most 1.5 | 1.8154 | ns | ss_hot | 1.4782 | 1.8154 | missed on the schematic |
+| stretch goal for stop1 walk | at most 1.2 | 1.8154 | ns | ss_hot | 1.4782 | 1.8154 | missed on the schematic (stretch) |
 | 1 when stop2 - stop1 never falls as the amplitude rises | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | 1 when stop3 - stop1 never rises as the amplitude rises, wherever stop3 occurs | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | least reverse bias of any junction on the input and amplifier nodes during the 1.8 mA pulse | at least 0 | 20 | mV | ff_cold | 20 | 38.5 | met on the schematic |
-| stop1 jitter at 45 uA, from .noise and the edge slope (an estimate) | at most 20 | 32.416 | ps | ff_cold | 25.478 | 32.416 | missed on the schematic (stretch) |
+| stop1 jitter at 45 uA, from .noise and the edge slope (an estimate) | at most 20 | 32.377 | ps | ff_cold | 25.343 | 32.377 | missed on the schematic (stretch) |
 | stop edges in 1 us with 30 mV 100 MHz bounce, quiet input, lower threshold code 9 | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| power-down release to ready, transistors with the sequencer | at most 300 | 282.83 | ns | ss_hot | 262.44 | 282.83 | met on the schematic |
-| differential chain output at ready against its settled value | at most 2 | 4.455 | mV | tt | 3.127 | 4.455 | missed on the schematic |
+| power-down release to ready, transistors with the sequencer | at most 300 | 282.78 | ns | ss_hot | 262.44 | 282.78 | met on the schematic |
+| differential chain output at ready against its settled value | at most 2 | 1.223 | mV | ss_hot | 0.196 | 1.223 | met on the schematic |
 | stop edges while ready is low, with pulses through power-down entry and wake-up | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| all supplies, awake and idle with the clock running | at most 15 | 14.347 | mA | tt | 14.347 | 14.347 | met on the schematic |
-| analog supply in power-down with the clock stopped | at most 5 | 2.7897 | uA | ff_hot | 2.7897 | 2.7897 | met on the schematic |
-| lower threshold at code 9 from DAC and comparator mismatch, referred to the chain output, untrimmed | at most 3 | 3.6604 | mV | ff_hot, sigma of 30 samples | 2.837 | 3.6604 | missed on the schematic |
+| all supplies, awake and idle with the clock running | at most 15 | 14.452 | mA | tt | 14.452 | 14.452 | met on the schematic |
+| analog supply in power-down with the clock stopped | at most 5 | 2.7137 | uA | ff_hot | 2.7137 | 2.7137 | met on the schematic |
+| lower threshold at code 9 from DAC and comparator mismatch, referred to the chain output, untrimmed | at most 3 | 2.1213 | mV | ff_hot, sigma of 30 samples | 1.84 | 2.1213 | met on the schematic |
 | wake-up, then one 9 uA pulse gives stop1, stop3 and stop2 once each, in order | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | the same at every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| phase margin of the shunt-feedback loop of each TIA half | at least 45 | 54.3 | deg | ff_cold | 54.3 | 83.56 | met on the schematic |
+| phase margin of the shunt-feedback loop of each TIA half | at least 45 | 59.28 | deg | ff_cold | 59.28 | 83.2 | met on the schematic |
 | 1 when the constant-gm core reaches 5% of its final current within 100 ns, from power-down release and from a 1 us supply ramp | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| phase margin of the offset feedback loop while it acquires | at least 45 | 71.27 | deg | ss_cold | 71.27 | 86.43 | met on the schematic |
-| model stop1 walk against the transistors, same sweep | at most 100 | 19.4 | ps | tt | 19.4 | 19.4 | met on the schematic |
+| phase margin of the offset feedback loop while it acquires | at least 45 | 71.18 | deg | ss_cold | 71.18 | 85.99 | met on the schematic |
+| model stop1 walk against the transistors, same sweep | at most 100 | 18.6 | ps | tt | 18.6 | 18.6 | met on the schematic |
 | self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners with 5% derate | at least 0 | 5.723 | ns | tt | 5.723 | 5.723 | met |
-| worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.076 | ns | tt | 0.076 | 0.076 | met |
+| worst setup slack at the slow and fast corners with 5% derate | at least 0 | 5.768 | ns | tt | 5.768 | 5.768 | met |
+| worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.063 | ns | tt | 0.063 | 0.063 | met |
 | violations left by the detailed router | at most 0 | 0 |  | tt | 0 | 0 | met |
-| bounding box of the drawn TIA and post-amplifier core | no limit | 33635 | um2 | the bounding box of rx_core | 33635 | 33635 | measured (stretch) |
+| bounding box of the drawn TIA and post-amplifier core | no limit | 36379 | um2 | the bounding box of rx_core | 36379 | 36379 | measured (stretch) |
 | comparator L trips once each way at codes 0, 9, 30 and 63, in rising order | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | stop edges in 300 ns of bounce with the dummy 1 % high and 1 % low and device mismatch | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | stop1 edges beyond the first in the slot of each sweep pulse | at most 0 | 7 | edges | ss_cold | 0 | 7 | missed on the schematic |
@@ -75,7 +75,7 @@ Figures from the full CI run (.ci/run on a clean clone of commit 92b6167, 21 Dec
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth of the drawn core's differential transimpedance, extracted, biased by the bias cell and loaded by both comparators | at least 200 | 302.67 | MHz | ss_hot | 302.67 | 470.59 | met |
+| -3 dB bandwidth of the drawn core's differential transimpedance, extracted, biased by the bias cell and loaded by both comparators | at least 200 | 297 | MHz | ss_hot | 297 | 459.81 | met |
 
 
 <!-- results end -->
