@@ -446,12 +446,13 @@ below give, for each corner, the stop1 delay, the width stop2 - stop1 and
 the rise time stop3 - stop1 over the amplitude sweep, with the lower
 threshold at the code nearest 0.9 uA and the upper at code 30.
 The transistor figures come from the walk bench of the full CI run of
-commit 92b6167, with rx_core extracted and the other blocks as schematics
-(the walk bench of the run of e5c3cbd gave the same figures).
+commit 72ff481, with rx_core extracted and the other blocks as schematics.
 The model figures beside them come from the real-number model with the
-parameters that the model bench fitted at the same corner (model bench run
-alone at each corner, with the chain pulses in 0.1 ns steps), over the
-same 13 amplitudes and codes. A dash marks a pulse
+parameters that the model bench fitted at the same corner (`make
+model-corners` on commit 5b84936, which has the same circuits), over the
+same 13 amplitudes and codes. The model bench compares the model with the
+transistors at 1.8 uA, 18 uA, 180 uA and 1.8 mA, and the largest stop1
+difference there is 18.6 ps at tt and 38.4 ps at ff_cold. A dash marks a pulse
 that gave no stop3. The model's fine sweeps over 241 amplitudes are in
 model_sweep_tt.rst and its siblings for the other corners
 (`make model-sweep`).
@@ -485,24 +486,26 @@ The analog supply current of each block, awake with the offset loop
 acquiring and the thresholds at codes 9 and 30, is given in the following
 table. It comes from an operating point of the blocks with rx_core
 extracted and the others as schematics (`make block-current`,
-benches/datasheet/block_current.sp, run on commit 4ce996f after the DAC
-predecoder change, with the same figures as before it). The two comparators are counted
-together, as are the two DACs. The static current of vddd is below 1 uA at
-every corner; the supply bench gives the whole macro's active current.
+benches/datasheet/block_current.sp, run on commit 5b84936). The two
+comparators are counted together, as are the two DACs. The static current
+of vddd is below 1 uA at every corner; the supply bench gives the whole
+macro's active current.
 
 =========  ========  ========  ===========  ========  ==========
 Corner     rx_bias   rx_core   Comparators  DACs      Sum (mA)
            (mA)      (mA)      (mA)         (mA)
 =========  ========  ========  ===========  ========  ==========
-tt         0.349     10.666    3.293        0.038     14.35
-ss_cold    0.250     6.750     3.062        0.037     10.10
-ss_hot     0.377     10.403    2.967        0.038     13.78
-ff_cold    0.349     10.700    3.599        0.038     14.69
-ff_hot     0.530     16.754    3.446        0.039     20.77
+tt         0.349     10.666    3.399        0.038     14.45
+ss_cold    0.250     6.749     3.180        0.037     10.22
+ss_hot     0.377     10.402    3.093        0.038     13.91
+ff_cold    0.349     10.700    3.712        0.038     14.80
+ff_hot     0.530     16.754    3.543        0.039     20.87
 =========  ========  ========  ===========  ========  ==========
 
-The core current follows the constant-gm reference, which sets gm rather
-than current, so it rises at the fast hot corner. The specification bounds
+The comparators draw about 0.1 mA more than before, from the hysteresis
+current of 20 uA in each (design failures, entry 27). The core current
+follows the constant-gm reference, which sets gm rather than current, so
+it rises at the fast hot corner. The specification bounds
 the active current at the typical corner only.
 
 8. Curves
