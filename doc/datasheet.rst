@@ -98,9 +98,10 @@ The macro has the following ports. Thresholds and cycle counts are static.
 pd is synchronised by two flip-flops for release. The sequencer then raises
 bias_req for bias_cycles, then amp_req with acquire for amp_cycles, then
 holds and raises unmask_req one cycle later. In the second half of
-acquisition the offset integrator freezes while comp L is high and for two
-clock edges after it falls; that freeze is armed only once comp L has been
-seen low in the second half, and the second half counts only while armed.
+acquisition an echo that raises comp L freezes the offset integrator until
+the hold, so the correction keeps the value it had before the echo. The
+freeze is armed only once comp L has been seen low in the second half, and
+the second half counts only while armed.
 The clock edge that arms the freeze is not counted, so acquisition lasts
 amp_cycles + 1 cycles when comp L rests low, and a count of 0 acts as 1.
 At the default counts ready follows pd release by 262 to 283 ns, the longer
