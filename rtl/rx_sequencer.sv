@@ -41,8 +41,8 @@ module rx_sequencer (
     end
 
     // comp_l quiet for two clock edges
-    // comp_l clears the chain at once, so the integrator freezes for the
-    // whole time comp_l is high and 10 to 20 ns after it falls.
+    // comp_l clears the chain at once, so a freeze starts as soon as
+    // comp_l rises, not at the next clock edge.
     assign quiet_clear = pd | comp_l;
 
     always_ff @(posedge clk or posedge quiet_clear) begin
