@@ -86,7 +86,7 @@ Two commands serve a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, builds the sequencer for ngspice and runs the main job, the function bench at the typical corner |
+| `make` | netlists the schematics, builds the sequencer for ngspice, draws and extracts rx_core and runs the main job, the function bench at the typical corner |
 | `make test` | everything CI runs: netlists, the sequencer build, an Icarus compile of the RTL, the measurement tests and `signoff run` on every configuration in signoff/, with signoff/pending printed first |
 
 `make sim BENCH=walk CORNER=ss_hot` runs one bench at one corner.
