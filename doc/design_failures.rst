@@ -1284,8 +1284,8 @@ own run 77 s. The same .ci/run held to two cores (taskset -c 0,1, clean
 clone of commit 5b84936, which has the same circuits and benches) took
 44.3 minutes and 85 CPU-minutes, with a spec phase of 2401 s, against the
 2-core machine's limit of 120 minutes. The run of commit 1004bf2 on six
-cores took 21.2 minutes and 94 CPU-minutes. The sum of the bench times above and of the small-signal
-benches is about 88 CPU-minutes. Most of what is left is the whole-macro
+cores took 21.2 minutes and 94 CPU-minutes. The sum of the bench times
+above and of the small-signal benches is about 88 CPU-minutes. Most of what is left is the whole-macro
 transients of walk, wakeup and bounce_skew, in which the bias cell (87
 MOS), both comparators (82 MOS) and the stop logic now cost more than the
 DACs.
