@@ -237,13 +237,14 @@ if {[llength $model_rows] != 13} {
 set model_delays {}
 set transistor_delays {}
 set checked_rows {}
-foreach sweep_index $checks walk_index {0 1 2 3} {
+set walk_index 0
+foreach sweep_index $checks {
     set row [lindex $model_rows $sweep_index]
     set name [format "stop1_p%02d_ns" $walk_index]
-    set amplitude [expr {1.8e-6 * 10 ** $walk_index}]
-    lappend transistor_delays [list $amplitude [expr {[fit::figure $walk $name] * 1e-9}]]
+    lappend transistor_delays [list [lindex $amplitudes $sweep_index] [expr {[fit::figure $walk $name] * 1e-9}]]
     lappend model_delays [lrange $row 0 1]
     lappend checked_rows $row
+    incr walk_index
 }
 lassign [fit::largest_difference $model_delays $transistor_delays] error error_at
 lassign [measure::walk_figures $checked_rows] model_walk
