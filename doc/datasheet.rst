@@ -22,7 +22,8 @@ pulse width and rise time and corrects the walk of the leading edge.
 
 A sequencer powers the bias, then the amplifiers, acquires the offset and
 then unmasks the stops. A latch passes the unmask only while both
-comparators rest, so a change of the mask never cuts or makes a stop edge.
+comparators rest, so a change of the mask while both comparators rest
+never cuts or makes a stop edge.
 
 The blocks and their signals are shown below.
 
@@ -62,7 +63,8 @@ The macro has the following ports. Thresholds and cycle counts are static.
      - 10 uA reference current, sunk by the macro
    * - pd
      - in
-     - power-down, active high, asynchronous
+     - power-down, active high, asynchronous. It is the sequencer's only
+       reset and must be high while the supplies come up.
    * - clk
      - in
      - 100 MHz clock, needed only for wake-up
@@ -115,17 +117,28 @@ chain output and has no timeout.
 pd clears the sequencer at once and unmask_req falls. The latch masks the
 stops as soon as both comparators and their delayed copies rest, or once a
 clock-free timeout of about 70 ns (rppd and MIM) has run out, so a
-comparator that rests high cannot hold the macro awake. amp_en and bias_en
-fall after ready through kit delay cells, and power-down completes without
-a clock.
+comparator that rests high cannot hold the macro awake. If comp L is still
+high when the timeout runs out, stop2 rises once as ready falls. amp_en and
+bias_en fall after ready through kit delay cells, and power-down completes
+without a clock.
 
 3.3 Thresholds
 ~~~~~~~~~~~~~~
 
-A threshold code k sets k x 3.016 mV at the chain output at tt. The span is
-iref times rppd and the chain gain is Rf times resistor ratios, so the
-threshold referred to the input follows iref. Code 14 lies nearest 0.9 uA at
-tt (walk bench).
+A threshold code k sets the DAC threshold to k x 3.016 mV, referred to the
+chain output, at tt. Comparator L rises about half its hysteresis above the
+DAC threshold and falls about half below it, and the hysteresis grows at the
+top codes. At tt comp L rises at 31.8 mV with 11.4 mV of hysteresis at
+code 9 (DAC threshold 27.1 mV), and at 200.2 mV with 25.2 mV of hysteresis
+at code 63 (DAC threshold 190.0 mV); at ss_cold the hysteresis at code 63 is
+84 mV (threshold_codes, the DAC and comparator schematics driven by a source
+in place of the chain, full CI run of commit e78d378). The span is iref
+times rppd, while the chain transimpedance follows Rf, the resistor ratios
+and the TIA's loop gain. At a fixed code the threshold referred to the input
+still moves with process and temperature, so the code nearest 0.9 uA must be
+chosen for the conditions; section 5 gives it at each corner. Code 13 lies
+nearest 0.9 uA at tt (walk bench). At thl 0 and 1 comp L rests high at zero
+input, so ready never rises, and thu must not be below thl.
 
 Each DAC passes its current from rx_bias through a coarse section of seven
 units of eight steps and a fine section of seven single steps. thp is taken
@@ -444,19 +457,21 @@ Figures from the full CI run (.ci/run on a clean clone of commit 72ff481, 21 Dec
 
 The TDC removes walk with the pulse width and the rise time. The tables
 below give, for each corner, the stop1 delay, the width stop2 - stop1 and
-the rise time stop3 - stop1 over the amplitude sweep, with the lower
-threshold at the code nearest 0.9 uA and the upper at code 30.
-The transistor figures come from the walk bench of the full CI run of
-commit 72ff481, with rx_core extracted and the other blocks as schematics.
-The model figures beside them come from the real-number model with the
+the rise time stop3 - stop1 over the amplitude sweep, for a photodiode pulse
+with linear edges of 1.5 ns from 0 to 100 %, 1.2 ns from 10 to 90 %, and
+3 ns at half height, with the lower threshold at the code whose ramp trip
+lies nearest 0.9 uA and the upper at code 30. With a rise of 1.5 ns from 10
+to 90 % walk is longer at every corner and is also missed at ff_cold. The
+transistor figures come from the walk bench of the full CI run of commit
+e78d378, with rx_core extracted and the other blocks as schematics. The
+model figures beside them come from the real-number model with the
 parameters that the model bench fitted at the same corner (`make
-model-corners` on commit 5b84936, which has the same circuits), over the
-same 13 amplitudes and codes. The model bench compares the model with the
-transistors at 1.8 uA, 18 uA, 180 uA and 1.8 mA, and the largest stop1
-difference there is 18.6 ps at tt and 38.4 ps at ff_cold. A dash marks a pulse
-that gave no stop3. The model's fine sweeps over 241 amplitudes are in
-model_sweep_tt.rst and its siblings for the other corners
-(`make model-sweep`).
+model-corners` on commit e78d378), over the same 13 amplitudes and codes.
+The model bench compares the model with the transistors at 1.8 uA, 18 uA,
+180 uA and 1.8 mA, and the largest stop1 difference there is 18.6 ps at tt
+and 38.4 ps at ff_cold. A dash marks a pulse that gave no stop3. The model's
+fine sweeps over 241 amplitudes are in model_sweep_tt.rst and its siblings
+for the other corners (`make model-sweep`).
 
 .. include:: datasheet_tables.rst
 

@@ -55,7 +55,10 @@ foreach corner $corners {
     }
     append text "\n"
 }
-append text "The lower threshold code chosen at each corner, its trip current and the walk:\n\n"
+append text "The lower threshold code at each corner is the one whose ramp trip lies nearest\n"
+append text "0.9 uA, interpolated between ramps at codes 9 and 15. Its trip current is read\n"
+append text "as stop1 rises on a 20 nA/ns input ramp, so it includes the path delay. The\n"
+append text "table gives the code, its trip current and the walk:\n\n"
 append text ".. list-table::\n   :header-rows: 1\n\n   * - Corner\n     - Code\n     - Trip (uA)\n"
 append text "     - Walk (ns)\n     - Walk, model (ns)\n"
 foreach corner $corners {
