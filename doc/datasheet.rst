@@ -22,8 +22,9 @@ pulse width and rise time and corrects the walk of the leading edge.
 
 A sequencer powers the bias, then the amplifiers, acquires the offset and
 then unmasks the stops. A latch passes the unmask only while both
-comparators rest, so a change of the mask while both comparators rest
-never cuts or makes a stop edge.
+comparators rest, or at power-down once a clock-free timeout has run out
+(section 3.2), so a change of the mask while both comparators rest never
+cuts or makes a stop edge.
 
 The blocks and their signals are shown below.
 
